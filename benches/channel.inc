@@ -1,5 +1,6 @@
 * CHANNEL
-xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vcm ibias out vdda vddd 0 ductreadout
+.param vpw=1.2
+xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd 0 ductreadout
 
 * PHOTODIODES
 xdiode0 pd0 0 photodiode iph={iph0}
@@ -13,12 +14,6 @@ xdiode7 pd7 0 photodiode iph={iph7}
 xdiode8 pd8 0 photodiode iph={iph8}
 xdiode9 pd9 0 photodiode iph={iph9}
 xdioderef pdref 0 photodiode iph={iphref}
-
-* PIXEL NODES
-* Every photodiode starts at the reset level, as after an earlier read. A node left near 0 V at
-* the operating point makes the transient crawl.
-.ic v(pd0)=1.55 v(pd1)=1.55 v(pd2)=1.55 v(pd3)=1.55 v(pd4)=1.55 v(pd5)=1.55
-.ic v(pd6)=1.55 v(pd7)=1.55 v(pd8)=1.55 v(pd9)=1.55 v(pdref)=1.55
 
 * CONTROL BUFFERS
 xbuffer_rst0 rst0 control_rst0 vddd 0 sg13g2_buf_1
@@ -49,10 +44,17 @@ xbuffer_gain gain control_gain vddd 0 sg13g2_buf_1
 * REFERENCES
 vrst_source vrst_source 0 1.55
 rvrst_source vrst_source vrst 1k
+vpw_source vpw_source 0 {vpw}
+rvpw_source vpw_source vpw 10k
 vvcm_source vcm_source 0 1.5
 rvcm_source vcm_source vcm 1k
 ibias_source ibias 0 10u
 ribias_source ibias 0 50meg
+
+* RESET WELL
+* The kit's isolbox holds the junctions of the isolated p-well (isosub) and of its ring and
+* nBuLay (NWell) to the substrate. Both sit on vpw, as drawn.
+xisolation vpw vpw 0 isolbox w=6u l=160u
 
 * OUTPUT LOAD
 xload out 0 cap_cmim w=57.7u l=57.7u

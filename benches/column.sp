@@ -11,6 +11,9 @@ rvrst vrstsource vrst 1k
 cvrst vrst 0 20p
 ibias ibias 0 10u
 vvcm vcm 0 1.5
+vvpw vpwsource 0 1.2
+rvpw vpwsource vpw 10k
+xisolation vpw vpw 0 isolbox w=6u l=160u
 
 * PIXEL NODES
 * Pixel a holds the column at the reset level until pixel b takes over at full scale.
@@ -33,13 +36,13 @@ rrstc rstcsource rstc 1k
 
 * OVEREXPOSED PIXEL UNDER HARD RESET
 xphotodiode pixc 0 photodiode
-xpixc pixc rstc 0 col vrst 0 pixel
+xpixc pixc rstc 0 col vrst vpw 0 pixel
 .ic v(pixc)=-0.5
 
 * CIRCUIT
-xpixa pixa rstoff sela col vrst 0 pixel
-xpixb pixb rstoff selb col vrst 0 pixel
-xdummy refcol rstoff 0 vdda vrst 0 pixel
+xpixa pixa rstoff sela col vrst vpw 0 pixel
+xpixb pixb rstoff selb col vrst vpw 0 pixel
+xdummy refcol rstoff 0 vdda vrst vpw 0 pixel
 xbias ibias col refcol vbp vbpc vdda 0 column_bias
 
 * AMPLIFIER INPUT IN AUTOZERO

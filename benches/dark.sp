@@ -12,6 +12,11 @@ vdda vdda 0 {vdd}
 vvrst vrstsource 0 1.55
 rvrst vrstsource vrst 1k
 ibias ibias 0 10u
+vvpw vpwsource 0 1.2
+rvpw vpwsource vpw 10k
+
+* RESET WELL
+xisolation vpw vpw 0 isolbox w=6u l=160u
 
 * CONTROLS
 * Pixel 3 integrates with its reset off. The other pixels are held in reset, pixel 0 holds
@@ -58,11 +63,11 @@ xphotodioderef pdref 0 photodiode_dark
 * NODE PROBE
 vhold pd3 0 dc 1.2 ac 1
 
-xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref colsig colref vrst ibias vbp vbpc vdda 0 core
+xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda 0 core
 
 .control
 set num_threads=1
-echo "level_v physical_a raw_a node_cap_f" > dark.txt
+echo "level_v vpw_v physical_a raw_a node_cap_f" > dark.txt
 op
 let supply = v(vdda)
 set supply = $&supply
@@ -72,47 +77,40 @@ set supply = $&supply
 * Both leave out the fixed 1e-15 S that the model puts between drain and source.
 define pixside(source, drain, flag) (source * (flag >= 0) + drain * (flag < 0))
 
-foreach level 1.2 1.55
-  alter vhold dc = $level
-  foreach selected 0 $supply
-    alter vsel3 dc = $selected
-    op
-    let flag = @n.xcore.xpix3.xreset.nsg13_hv_nmos[sdint]
-    let reset_current = pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ise], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ide], flag)
-    let vgs = @n.xcore.xpix3.xreset.nsg13_hv_nmos[vgs]
-    let junction = -pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ijs], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ijd], flag)
-    let channel = -@n.xcore.xpix3.xreset.nsg13_hv_nmos[ids] * flag
-    let gate = @n.xcore.xpix3.xfollower.nsg13_hv_pmos[ctype] * @n.xcore.xpix3.xfollower.nsg13_hv_pmos[ige]
-    let physical = reset_current + gate
-    let raw = -i(vhold)
-    let junction_fa = junction * 1e15
-    let channel_fa = channel * 1e15
-    let gate_fa = gate * 1e15
-    let physical_fa = physical * 1e15
-    let raw_fa = raw * 1e15
-    echo "level $level V, sel3 $selected V: reset VGS $&vgs V, junction $&junction_fa fA, channel $&channel_fa fA, follower gate $&gate_fa fA"
-    echo "level $level V, sel3 $selected V: physical $&physical_fa fA, raw $&raw_fa fA"
-    set physical = $&physical
-    set raw = $&raw
-    set physical_fa = $&physical_fa
-    set raw_fa = $&raw_fa
-    if $selected = 0
-      ac lin 1 1k 1k
-      let node_cap = -imag(i(vhold)) / (2 * pi * 1e3)
-      let cap_ff = node_cap * 1e15
-      echo "$level $physical $raw $&node_cap" >> dark.txt
-      if $level = 1.2
-        echo "phys_1v2_fa = $physical_fa"
-        echo "raw_1v2_fa = $raw_fa"
-        echo "node_cap_1v2_ff = $&cap_ff"
-      else
-        echo "phys_1v55_fa = $physical_fa"
-        echo "raw_1v55_fa = $raw_fa"
-        echo "node_cap_1v55_ff = $&cap_ff"
+foreach well 1.18 1.22
+  alter vvpw dc = $well
+  foreach level 1.22 1.55
+    alter vhold dc = $level
+    foreach selected 0 $supply
+      alter vsel3 dc = $selected
+      op
+      let flag = @n.xcore.xpix3.xreset.nsg13_hv_nmos[sdint]
+      let reset_current = pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ise], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ide], flag)
+      let vgs = @n.xcore.xpix3.xreset.nsg13_hv_nmos[vgs]
+      let junction = -pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ijs], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ijd], flag)
+      let channel = -@n.xcore.xpix3.xreset.nsg13_hv_nmos[ids] * flag
+      let gate = @n.xcore.xpix3.xfollower.nsg13_hv_pmos[ctype] * @n.xcore.xpix3.xfollower.nsg13_hv_pmos[ige]
+      let physical = reset_current + gate
+      let raw = -i(vhold)
+      let junction_fa = junction * 1e15
+      let channel_fa = channel * 1e15
+      let gate_fa = gate * 1e15
+      let physical_fa = physical * 1e15
+      let raw_fa = raw * 1e15
+      let well_current_na = i(vvpw) * 1e9
+      echo "vpw $well V, level $level V, sel3 $selected V: operating point v(pd3) $&v(pd3) V, v(vpw) $&v(vpw) V, v(vrst) $&v(vrst) V, v(colsig) $&v(colsig) V"
+      echo "vpw $well V, level $level V, sel3 $selected V: reset VGS $&vgs V, junction $&junction_fa fA, channel $&channel_fa fA, follower gate $&gate_fa fA, vpw source $&well_current_na nA"
+      echo "vpw $well V, level $level V, sel3 $selected V: physical $&physical_fa fA, raw $&raw_fa fA"
+      set physical = $&physical
+      set raw = $&raw
+      if $selected = 0
+        ac lin 1 1k 1k
+        let node_cap = -imag(i(vhold)) / (2 * pi * 1e3)
+        echo "$level $well $physical $raw $&node_cap" >> dark.txt
       end
     end
+    alter vsel3 dc = 0
   end
-  alter vsel3 dc = 0
 end
 .endc
 

@@ -3,6 +3,7 @@ ductreadout gain from column line to output
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
+.include pixel_start.inc
 .include controls_single.inc
 
 * half of 10x full scale over the 8.2 us window

@@ -43,7 +43,6 @@ vpixel_source pixel_source 0 dc 1.45 ac 1
 vlevel_source level_source 0 1.45
 rpixel_hold pixel_source pd0 1e12
 rreference_hold level_source pdref 1e12
-rhold1 level_source pd1 1e12
 rhold2 level_source pd2 1e12
 rhold3 level_source pd3 1e12
 rhold4 level_source pd4 1e12
@@ -56,10 +55,8 @@ rhold9 level_source pd9 1e12
 .nodeset v(pd6)=1.45 v(pd7)=1.45 v(pd8)=1.45 v(pd9)=1.45 v(pdref)=1.45
 
 * NODE PROBE
-* A pixel of its own with its photodiode, held at 1.45 V, gives the node capacitance for the reset kT/C
-vnode_probe node_probe 0 dc 1.45 ac 1
-xprobe_pixel node_probe 0 0 vdda xdut.vrst 0 pixel
-xprobe_diode node_probe 0 photodiode iph=0
+* Pixel 1, unselected and out of reset, held at 1.45 V, gives the node capacitance for the reset kT/C
+vnode_probe pd1 0 dc 1.45 ac 1
 
 * The amplify phase leaves inn and inp on capacitors only. 100 Gohm gives them the level that
 * autozero leaves, with a pole under 1 Hz and a noise part under 1 uV from 1 kHz.

@@ -3,6 +3,7 @@ ductreadout power over one frame
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
+.include pixel_start.inc
 .include controls_frames.inc
 
 * a spread of light, up to 10x full scale over the 23.2 us window

@@ -2,6 +2,7 @@
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
+.include pixel_start.inc
 
 * POWER-UP
 * Both supplies ramp up from 0 with RST_N low, because the sequencer's reset state leaves both

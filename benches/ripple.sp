@@ -3,6 +3,7 @@ ductreadout supply rejection at 1 MHz
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
+.include pixel_start.inc
 .include controls_slot.inc
 
 * half of 10x full scale over the 1.3 us window

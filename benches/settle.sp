@@ -3,6 +3,7 @@ ductreadout settling of a full-scale 10x step into 5 pF
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
+.include pixel_start.inc
 .include controls_settle.inc
 
 * 10x full scale over the 2.8 us from the priming reset to the clamp

@@ -1,7 +1,6 @@
 amplifier loop gain in autozero, 1x and 10x into 5 pF
 
-.include ../spice/pixel.sp
-.include ../spice/column_bias.sp
+.include ../spice/core.sp
 .include ../spice/feedback.sp
 .include ../spice/ota.sp
 
@@ -12,29 +11,25 @@ amplifier loop gain in autozero, 1x and 10x into 5 pF
 
 ibias ibias vss 10u
 ribias ibias vss 10meg
-xbias ibias colsig colref vbp vbpc vdda vss column_bias
 
 vvrst vrstsource vss 1.55
 rvrst vrstsource vrst 1k
 xcvrst vrst vss cap_cmim w=115u l=115u
+vvpw vpwsource vss 1.2
+rvpw vpwsource vpw 10k
+xisolation vpw vpw vss isolbox w=6u l=160u
 
 vvcm vcmsource vss 1.5
 rvcm vcmsource vcm 1k
 xcvcm vcm vss cap_cmim w=81u l=81u
 
-* Photodiodes held at the reset level through 1 Gohm, so that unreset nodes have a DC level
+* Photodiodes held at the reset level through 1 Gohm, so that unreset nodes have a DC level.
+* Pixel 0 and the reference are selected.
 vpixel pixlevel vss 1.55
-xselected pix0 rst vdda colsig vrst vss pixel
-xidle1 pix1 vss vss colsig vrst vss pixel
-xidle2 pix2 vss vss colsig vrst vss pixel
-xidle3 pix3 vss vss colsig vrst vss pixel
-xidle4 pix4 vss vss colsig vrst vss pixel
-xidle5 pix5 vss vss colsig vrst vss pixel
-xidle6 pix6 vss vss colsig vrst vss pixel
-xidle7 pix7 vss vss colsig vrst vss pixel
-xidle8 pix8 vss vss colsig vrst vss pixel
-xidle9 pix9 vss vss colsig vrst vss pixel
-xreference pixref rst vdda colref vrst vss pixel
+xcore pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pixref
++ rst vss vss vss vss vss vss vss vss vss
++ vdda vss vss vss vss vss vss vss vss vss
++ rst vdda colsig colref vrst vpw ibias vbp vbpc vdda vss core
 cpd0 pix0 vss 410f
 cpd1 pix1 vss 410f
 cpd2 pix2 vss 410f

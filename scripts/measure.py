@@ -268,14 +268,15 @@ def post_noise(folder):
 
 def post_dark(folder):
     path = folder / "dark.txt"
-    data = table(path, ["level_v", "physical_a", "raw_a", "node_cap_f"])
-    rows = list(zip(data["level_v"], data["physical_a"], data["raw_a"], data["node_cap_f"]))
-    if any(row[3] <= 0 for row in rows):
+    data = table(path, ["level_v", "vpw_v", "physical_a", "raw_a", "node_cap_f"])
+    rows = list(zip(data["level_v"], data["vpw_v"], data["physical_a"], data["raw_a"], data["node_cap_f"]))
+    if any(row[4] <= 0 for row in rows):
         raise MeasureError(f"{path} needs a positive capacitance at each level")
-    physical, level = drift([(row[1], row[3], row[0]) for row in rows])
-    raw, _ = drift([(row[2], row[3], row[0]) for row in rows])
-    signs = {np.sign(row[1]) for row in rows}
-    print(f"drift_level_v = {level[2]:g}")
+    physical, worst = drift([(row[2], row[4], row[0], row[1]) for row in rows])
+    raw, _ = drift([(row[3], row[4], row[0], row[1]) for row in rows])
+    signs = {np.sign(row[2]) for row in rows}
+    print(f"drift_level_v = {worst[2]:g}")
+    print(f"drift_vpw_v = {worst[3]:g}")
     print(f"drift_same_sign = {int(len(signs) == 1)}")
     print(f"drift_mv_s = {physical:.4g}")
     print(f"drift_raw_mv_s = {raw:.4g}")

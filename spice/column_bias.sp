@@ -24,15 +24,4 @@ xrefcascode colref vbpc refmiddle vdda sg13_hv_pmos w=20u l=0.5u ng=2
 xcvbp vbp vdda cap_cmim w=36u l=36u
 xcvbpc vbpc vdda cap_cmim w=36u l=36u
 
-* WIRE LOADS
-xccolsig colsig vss cparasitic c=150f
-xccolref colref vss cparasitic c=150f
-xcvbp_top vbp vss cparasitic c=5f
-xcvbpc_top vbpc vss cparasitic c=5f
-xcvbp_bottom vdda vss cparasitic c=15f
-xcvbpc_bottom vdda vss cparasitic c=15f
-xcvbp_line vbp vss cparasitic c=20f
-xcvbpc_line vbpc vss cparasitic c=20f
-xcibias ibias vss cparasitic c=20f
-
 .ends column_bias

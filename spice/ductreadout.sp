@@ -1,4 +1,4 @@
-.subckt ductreadout pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vcm ibias out vdda vddd vss
+.subckt ductreadout pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss
 
 * LEVEL SHIFTERS
 xshift_rst0 rst0 rst_high0 rst_low0 vddd vdda vss level_shifter
@@ -27,7 +27,7 @@ xshift_az az az_high az_low vddd vdda vss level_shifter
 xshift_gain gain gain_high gain_low vddd vdda vss level_shifter
 
 * PIXEL COLUMN
-xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high colsig colref vrst ibias vbp vbpc vdda vss core
+xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high colsig colref vrst vpw ibias vbp vbpc vdda vss core
 
 * AMPLIFIER
 xfeedback colsig colref inn inp out vcm az_high az_low gain_high gain_low vss vdda feedback
@@ -38,8 +38,40 @@ xota inp inn out vbp vbpc vdda vss ota
 xcvcm0 vcm vss cap_cmim w=57.7u l=57.7u
 xcvcm1 vcm vss cap_cmim w=57.7u l=57.7u
 
+* VRST DECOUPLING
+* 20 pF settles the charge of a reset through 1 kohm of reference impedance in 20 ns.
+* It sits beside the core, not in it, so it is not drawn with the pixels.
+xcvrst0 vrst vss cap_cmim w=57.7u l=57.7u
+xcvrst1 vrst vss cap_cmim w=57.7u l=57.7u
+xcvrst2 vrst vss cap_cmim w=57.7u l=57.7u
+xcvrst3 vrst vss cap_cmim w=57.7u l=57.7u
+
 * WIRE LOADS
-* Estimates for the routes from the amplifier to the pad and from the VCM pin
+* Estimates for the routes from the amplifier to the pad, from the VCM pin, from the level
+* shifters to the core and from the VRST pin
 xwire_out out vss cparasitic c=150f
 xwire_vcm vcm vss cparasitic c=100f
+xwire_vrst vrst vss cparasitic c=80f
+xwire_rst0 rst_high0 vss cparasitic c=20f
+xwire_rst1 rst_high1 vss cparasitic c=20f
+xwire_rst2 rst_high2 vss cparasitic c=20f
+xwire_rst3 rst_high3 vss cparasitic c=20f
+xwire_rst4 rst_high4 vss cparasitic c=20f
+xwire_rst5 rst_high5 vss cparasitic c=20f
+xwire_rst6 rst_high6 vss cparasitic c=20f
+xwire_rst7 rst_high7 vss cparasitic c=20f
+xwire_rst8 rst_high8 vss cparasitic c=20f
+xwire_rst9 rst_high9 vss cparasitic c=20f
+xwire_sel0 sel_high0 vss cparasitic c=20f
+xwire_sel1 sel_high1 vss cparasitic c=20f
+xwire_sel2 sel_high2 vss cparasitic c=20f
+xwire_sel3 sel_high3 vss cparasitic c=20f
+xwire_sel4 sel_high4 vss cparasitic c=20f
+xwire_sel5 sel_high5 vss cparasitic c=20f
+xwire_sel6 sel_high6 vss cparasitic c=20f
+xwire_sel7 sel_high7 vss cparasitic c=20f
+xwire_sel8 sel_high8 vss cparasitic c=20f
+xwire_sel9 sel_high9 vss cparasitic c=20f
+xwire_rstref rstref_high vss cparasitic c=20f
+xwire_selref selref_high vss cparasitic c=20f
 .ends ductreadout

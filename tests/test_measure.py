@@ -125,8 +125,11 @@ def test_dark_post_reads_a_case(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "dark_good"))
     assert measure.main(["measure.py", "dark"]) == 0
     printed = capsys.readouterr().out
-    assert "drift_mv_s = 0.25" in printed
-    assert "drift_raw_mv_s = 1.05\n" in printed
+    # 0.8 fA on 400 fF at 1.55 V with the well at 1.18 V is the worst, 2 mV/s
+    assert "drift_mv_s = 2\n" in printed
+    assert "drift_level_v = 1.55\n" in printed
+    assert "drift_vpw_v = 1.18\n" in printed
+    assert "drift_raw_mv_s = 2.1\n" in printed
     assert "drift_same_sign = 1" in printed
 
 
