@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/ductreadout.toml
-SCENARIOS := frames single slot settle quiet
+SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
 .PHONY: all sizing levels controls rtl readout review test unit signoff pending clean

@@ -37,31 +37,28 @@ vcontrol_sel9 control_sel9 0 0
 vcontrol_rstref control_rstref 0 0
 
 * PIXEL LEVELS
-* The pixel nodes sit near mid-range through 1 Tohm, whose noise stays under 0.4 Hz. Only pixel 0
-* takes the AC drive, so the column difference carries it.
-vpixel_source pixel_source 0 dc 1.45 ac 1
-vlevel_source level_source 0 1.45
-rpixel_hold pixel_source pd0 1e12
-rreference_hold level_source pdref 1e12
-rhold2 level_source pd2 1e12
-rhold3 level_source pd3 1e12
-rhold4 level_source pd4 1e12
-rhold5 level_source pd5 1e12
-rhold6 level_source pd6 1e12
-rhold7 level_source pd7 1e12
-rhold8 level_source pd8 1e12
-rhold9 level_source pd9 1e12
-.nodeset v(pd0)=1.45 v(pd1)=1.45 v(pd2)=1.45 v(pd3)=1.45 v(pd4)=1.45 v(pd5)=1.45
-.nodeset v(pd6)=1.45 v(pd7)=1.45 v(pd8)=1.45 v(pd9)=1.45 v(pdref)=1.45
+* Every pixel node is held at mid-range by a source of its own, so the operating point needs no
+* floating node. Only pixel 0 takes the AC drive, so the column difference carries it.
+vpixel_source pd0 0 dc 1.45 ac 1
+vreference_hold pdref 0 1.45
+vhold2 pd2 0 1.45
+vhold3 pd3 0 1.45
+vhold4 pd4 0 1.45
+vhold5 pd5 0 1.45
+vhold6 pd6 0 1.45
+vhold7 pd7 0 1.45
+vhold8 pd8 0 1.45
+vhold9 pd9 0 1.45
 
 * NODE PROBE
 * Pixel 1, unselected and out of reset, held at 1.45 V, gives the node capacitance for the reset kT/C
 vnode_probe pd1 0 dc 1.45 ac 1
 
-* The amplify phase leaves inn and inp on capacitors only. 100 Gohm gives them the level that
-* autozero leaves, with a pole under 1 Hz and a noise part under 1 uV from 1 kHz.
-rhold_inn xdut.inn out 100g
-rhold_inp xdut.inp vcm 100g
+* The amplify phase leaves inn and inp on capacitors only. 1 Gohm gives them the level that
+* autozero leaves, with a pole near 70 Hz. Its own noise is left in and adds about 10 uV at the
+* column. With 100 Gohm the DC operating point did not converge.
+rhold_inn xdut.inn out 1g
+rhold_inp xdut.inp vcm 1g
 .nodeset v(xdut.inn)=1.5 v(xdut.inp)=1.5 v(out)=1.5
 
 * CAPACITANCE PROBES
@@ -76,6 +73,10 @@ bprobe stored 0 v=v(xdut.inn) - v(xdut.colsig) - v(xdut.inp) + v(xdut.colref)
 
 .control
 set num_threads=1
+
+* OPERATING POINT
+op
+echo "operating point: out $&v(out) V, inn $&v(xdut.inn) V, inp $&v(xdut.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
 
 * GAIN FROM COLUMN TO OUT
 ac lin 1 10k 10k
@@ -103,6 +104,8 @@ echo "amplify_v $&amplify_v" >> noise.txt
 * AUTOZERO PHASE
 alterparam az_on=1
 reset
+op
+echo "operating point: out $&v(out) V, inn $&v(xdut.inn) V, inp $&v(xdut.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
 noise v(stored) vpixel_source dec 20 1k 100meg 1
 let autozero_v = sqrt(onoise_total^2)
 echo "autozero_v $&autozero_v" >> noise.txt

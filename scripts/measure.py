@@ -18,6 +18,7 @@ WINDOW_LOSS = 18          # cycles from the reset release to the clamp of the ne
 FULL_SCALE = {10: 1.0, 1: 0.3}
 TOLERANCE = 0.1           # share of full scale
 RIPPLE = 0.02
+VRST_NOISE = 50e-6      # limit at the VRST pin, 1 kHz to 8 MHz
 
 
 class MeasureError(Exception):
@@ -151,6 +152,13 @@ def reset_ktc(node_cap, temp_c):
     return math.sqrt(BOLTZMANN * (temp_c + 273.15) / node_cap)
 
 
+def vrst_noise(limit=VRST_NOISE, releases=2):
+    """VRST noise at its limit, sampled independently by the signal and the reference releases of a read."""
+    if limit < 0 or releases < 1:
+        raise MeasureError(f"VRST noise needs a limit of at least 0 and one release or more ({limit}, {releases})")
+    return limit * math.sqrt(releases)
+
+
 def read_noise(amplify, autozero, switches):
     """Root sum of squares of the parts, all referred to the column line."""
     parts = [amplify, autozero, *switches]
@@ -261,7 +269,9 @@ def post_noise(folder):
     switches = [autozero_ktc(setup[f"cin_{side}"], setup[f"cnode_{side}"], temp) for side in ("signal", "reference")]
     for side, value in zip(("signal", "reference"), switches):
         print(f"autozero_ktc_{side}_uv = {value * 1e6:.2f}")
-    print(f"read_noise_uv = {read_noise(setup['amplify_v'], setup['autozero_v'], switches) * 1e6:.2f}")
+    reference = vrst_noise()
+    print(f"vrst_noise_uv = {reference * 1e6:.2f}")
+    print(f"read_noise_uv = {read_noise(setup['amplify_v'], setup['autozero_v'], [*switches, reference]) * 1e6:.2f}")
     print(f"pixel_node_cap_ff = {setup['pixel_node_cap'] * 1e15:.1f}")
     print(f"reset_ktc_uv = {reset_ktc(setup['pixel_node_cap'], temp) * 1e6:.2f}")
 
@@ -290,9 +300,9 @@ def post_settle(folder):
     print(f"settle_ns = {settle * 1e9:.1f}")
 
 
-def post_offset(folder):
+def post_offset(folder, scenario="frames"):
     data = table(folder / "offset.txt", ["time", "out", "vcm"])
-    slots = sequence.times(sequence.SCENARIOS["frames"]())[-10:]
+    slots = sequence.times(sequence.SCENARIOS[scenario]())[-10:]
     offsets = {}
     for slot in slots:
         read = value_at(data["time"], data["vcm"], slot["sample"]) - value_at(data["time"], data["out"], slot["sample"])
@@ -319,7 +329,8 @@ def post_startup(folder):
 
 
 POSTS = {"readout": post_readout, "gain": post_gain, "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
-         "settle": post_settle, "offset": post_offset, "startup": post_startup}
+         "settle": post_settle, "offset": post_offset,
+         "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup}
 
 
 def main(argv):

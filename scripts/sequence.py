@@ -86,9 +86,18 @@ def pwl(states, name, vddd="vddd", delay_ns=2.0, edge_ns=2.0, start_ns=0.0):
     return f"vcontrol_{name} control_{name} 0 pwl({text})"
 
 
-def held(lead_in, hold):
-    """Slot 0 of pixel 0 after a primed lead-in, with both resets held and az low for hold cycles after the clamp."""
+def held(lead_in, hold, holder=9):
+    """Slot 0 of pixel 0 after a primed lead-in, with both resets held and az low for hold cycles after the clamp.
+
+    The holder pixel, held at VRST by its reset, keeps the signal column until pixel 0 is selected, and hands
+    it over make before break, so the column steps from the reset level to the lit pixel at the select.
+    """
     states = run([1], frame_cycles=SLOT, pixels=[0], lead_in=lead_in, primed=[0])[:lead_in + RESET_ON]
+    for cycle, state in enumerate(states):
+        state[f"rst{holder}"] = 1
+        state[f"sel{holder}"] = int(cycle <= lead_in)
+        if cycle < lead_in:
+            state["sel0"] = 0
     for _ in range(hold):
         state = dict(states[-1])
         state.update(rst0=1, rstref=1, az=0, sample=0)
@@ -99,6 +108,8 @@ def held(lead_in, hold):
 SCENARIOS = {
     # flush frame, then one read frame
     "frames": lambda: run([1, 1], frame_cycles=250),
+    # flush frame, then one read frame, both of 1000 cycles
+    "long": lambda: run([1, 1], frame_cycles=1000),
     # pixel 0 alone, read at 10x and then at 1x
     "single": lambda: run([1, 1, 0], frame_cycles=100, pixels=[0], primed=[0]),
     # pixel 0 once at 10x after a short integration

@@ -104,6 +104,14 @@ def test_reset_ktc_of_a_pixel_node():
         measure.reset_ktc(0.0, 27.0)
 
 
+def test_vrst_noise_counts_two_releases():
+    # 50 uVrms at each of two independent releases is 70.7 uVrms, not 100 and not 50
+    assert measure.vrst_noise() == pytest.approx(70.71e-6, rel=1e-3)
+    assert measure.vrst_noise(50e-6, 1) == pytest.approx(50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.vrst_noise(50e-6, 0)
+
+
 def test_read_noise_is_root_sum_of_squares():
     assert measure.read_noise(3e-6, 4e-6, [12e-6]) == pytest.approx(13e-6)
     with pytest.raises(measure.MeasureError):
