@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl readout review test unit signoff pending clean
+.PHONY: all sizing levels controls rtl readout review layout rules test unit signoff pending clean
 
 all: rtl sizing
 
@@ -44,6 +44,13 @@ review: rtl
 	for bench in $(REVIEW); do signoff sim review/review.toml $$bench --corner tt || exit 1; \
 	  SIGNOFF_DIR=build/signoff/review.sim.$$bench/spec/$$bench/tt $(PYTHON) scripts/measure.py readout \
 	  > build/$$bench.txt || exit 1; done
+
+# LAYOUT
+# layout/core.py makes build/gds/core.gds
+layout:
+
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds
 
 # CHECKS
 unit:
