@@ -17,30 +17,29 @@ xdut in out outb vddd vdda 0 level_shifter
 cout out 0 0.3p
 coutb outb 0 0.3p
 
-.save v(in) v(out) v(outb) i(vdda) i(vddd)
-.tran 20p 200n
-
-* DELAYS
-.meas tran t_out_rise trig v(in) val={vddd/2} rise=1 targ v(out) val={vdd/2} rise=1
-.meas tran t_out_fall trig v(in) val={vddd/2} fall=1 targ v(out) val={vdd/2} fall=1
-.meas tran t_outb_fall trig v(in) val={vddd/2} rise=1 targ v(outb) val={vdd/2} fall=1
-.meas tran t_outb_rise trig v(in) val={vddd/2} fall=1 targ v(outb) val={vdd/2} rise=1
-.meas tran rise_delay_ns param='t_out_rise*1e9'
-.meas tran fall_delay_ns param='t_out_fall*1e9'
-.meas tran outb_fall_delay_ns param='t_outb_fall*1e9'
-.meas tran outb_rise_delay_ns param='t_outb_rise*1e9'
-.meas tran delay_ns param='max(max(t_out_rise, t_out_fall), max(t_outb_rise, t_outb_fall))*1e9'
-
-* STATIC CURRENT
-* Averaged in both settled states of a transient, never from an operating point.
-.meas tran ia_low avg i(vdda) from=5n to=18n
-.meas tran ia_high avg i(vdda) from=95n to=118n
-.meas tran id_low avg i(vddd) from=5n to=18n
-.meas tran id_high avg i(vddd) from=95n to=118n
-.meas tran static_vdda_na param='max(abs(ia_low), abs(ia_high))*1e9'
-.meas tran static_vddd_na param='max(abs(id_low), abs(id_high))*1e9'
+* SETTLED STATES
+* Both windows end 2 ns before the next input edge and start 75 ns after the last one.
+.csparam supply_analog={vdd}
+.csparam supply_digital={vddd}
+.csparam high_from=95n
+.csparam high_to=118n
+.csparam low_from=195n
+.csparam low_to=218n
 
 .control
 set num_threads=1
+save in out outb vdda#branch vddd#branch
+tran 20p 220n 0 50p
+let analog_current = -vdda#branch
+let digital_current = -vddd#branch
+set wr_singlescale
+set wr_vecnames
+wrdata level_shifter.txt in out outb analog_current digital_current
+echo "vdda $&supply_analog" > level_shifter_setup.txt
+echo "vddd $&supply_digital" >> level_shifter_setup.txt
+echo "high_from $&high_from" >> level_shifter_setup.txt
+echo "high_to $&high_to" >> level_shifter_setup.txt
+echo "low_from $&low_from" >> level_shifter_setup.txt
+echo "low_to $&low_to" >> level_shifter_setup.txt
 .endc
 .end
