@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl readout review test unit signoff pending clean
+.PHONY: all sizing levels controls rtl readout review crossings test unit signoff pending clean
 
 all: rtl sizing
 
@@ -44,6 +44,24 @@ review: rtl
 	for bench in $(REVIEW); do signoff sim review/review.toml $$bench --corner tt || exit 1; \
 	  SIGNOFF_DIR=build/signoff/review.sim.$$bench/spec/$$bench/tt $(PYTHON) scripts/measure.py readout \
 	  > build/$$bench.txt || exit 1; done
+
+# CROSSINGS
+# Each block's shortest bench once at each crossing of the ranges, outside CI, one run at a time.
+# A miss does not stop the loop, so that every crossing is recorded, and the target fails at the end.
+CROSSINGS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+CROSSING_BENCHES := stability level_shifter dark gain
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/crossings/$$bench.$$corner.cpu \
+	  signoff sim review/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
+	  || status=1; done; done; \
+	grep -h '^row' build/crossings/*.txt | tee build/crossings/rows.txt; \
+	awk '/^cpu_seconds/ {total += $$3 + $$4} END {printf "cpu_seconds = %.1f\n", total}' build/crossings/*.cpu \
+	  | tee build/crossings/cpu.txt; \
+	exit $$status
 
 # CHECKS
 unit:
