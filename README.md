@@ -118,6 +118,7 @@ packages and make and git, and stops if a tool or the kit is missing.
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make review` | longer readouts outside CI: frames of 500 cycles, and a dark pixel beside an overexposed one |
+| `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends with SIGNOFF OPEN.
@@ -126,3 +127,4 @@ run ends with SIGNOFF OPEN.
 
 - doc/design_review.rst: the review cases, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/crossings.rst: the stability, level-shifter, dark and gain benches at the crossings of the ranges
