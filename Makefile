@@ -37,13 +37,16 @@ readout: rtl
 
 # REVIEW RUNS
 # Longer readouts for the design review, outside CI: frames of 500 cycles, and a dark pixel 5
-# beside an overexposed and beside a dark pixel 4.
+# beside an overexposed and beside a dark pixel 4. Then the dark bench with VPW open at 85 C, and
+# the VPW current with VPW up first and with VDDA falling first.
 REVIEW := readout_long readout_overexposed readout_neighbour_dark
 
 review: rtl
 	for bench in $(REVIEW); do signoff sim review/review.toml $$bench --corner tt || exit 1; \
 	  SIGNOFF_DIR=build/signoff/review.sim.$$bench/spec/$$bench/tt $(PYTHON) scripts/measure.py readout \
 	  > build/$$bench.txt || exit 1; done
+	signoff sim review/review.toml dark_vpw_open --corner tt --at temp=85 > build/dark_vpw_open.txt
+	signoff sim review/review.toml startup_vpw --corner tt > build/startup_vpw.txt
 
 # LAYOUT
 # layout/core.py makes build/gds/core.gds

@@ -7,6 +7,11 @@ ductreadout start-up in both supply orders
 
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iphref=0
 
+* PIXEL NODES
+* Unpowered, every photodiode starts at 0 V. VPW is up from the start, ahead of both supplies.
+.ic v(pd0)=0 v(pd1)=0 v(pd2)=0 v(pd3)=0 v(pd4)=0 v(pd5)=0
+.ic v(pd6)=0 v(pd7)=0 v(pd8)=0 v(pd9)=0 v(pdref)=0
+
 * 2 us ramps, the second supply 5 us after the first
 .param analog_start=1u digital_start=6u
 vsupply vdda 0 pwl(0 0 {analog_start} 0 {analog_start + 2u} {vdd})
@@ -16,7 +21,7 @@ vdigital vddd 0 pwl(0 0 {digital_start} 0 {digital_start + 2u} {vddd})
 
 .control
 set num_threads=1
-save vsupply#branch xdut.vbp xdut.vbpc xdut.rst_high0 xdut.rst_high1 xdut.rst_high2 xdut.rst_high3 xdut.rst_high4 xdut.rst_high5 xdut.rst_high6 xdut.rst_high7 xdut.rst_high8 xdut.rst_high9 xdut.sel_high0 xdut.sel_high1 xdut.sel_high2 xdut.sel_high3 xdut.sel_high4 xdut.sel_high5 xdut.sel_high6 xdut.sel_high7 xdut.sel_high8 xdut.sel_high9 xdut.rstref_high xdut.selref_high xdut.az_high xdut.gain_high xdut.rst_low0 xdut.rst_low1 xdut.rst_low2 xdut.rst_low3 xdut.rst_low4 xdut.rst_low5 xdut.rst_low6 xdut.rst_low7 xdut.rst_low8 xdut.rst_low9 xdut.sel_low0 xdut.sel_low1 xdut.sel_low2 xdut.sel_low3 xdut.sel_low4 xdut.sel_low5 xdut.sel_low6 xdut.sel_low7 xdut.sel_low8 xdut.sel_low9 xdut.rstref_low xdut.selref_low xdut.az_low xdut.gain_low
+save vsupply#branch vpw_source#branch xdut.vbp xdut.vbpc xdut.rst_high0 xdut.rst_high1 xdut.rst_high2 xdut.rst_high3 xdut.rst_high4 xdut.rst_high5 xdut.rst_high6 xdut.rst_high7 xdut.rst_high8 xdut.rst_high9 xdut.sel_high0 xdut.sel_high1 xdut.sel_high2 xdut.sel_high3 xdut.sel_high4 xdut.sel_high5 xdut.sel_high6 xdut.sel_high7 xdut.sel_high8 xdut.sel_high9 xdut.rstref_high xdut.selref_high xdut.az_high xdut.gain_high xdut.rst_low0 xdut.rst_low1 xdut.rst_low2 xdut.rst_low3 xdut.rst_low4 xdut.rst_low5 xdut.rst_low6 xdut.rst_low7 xdut.rst_low8 xdut.rst_low9 xdut.sel_low0 xdut.sel_low1 xdut.sel_low2 xdut.sel_low3 xdut.sel_low4 xdut.sel_low5 xdut.sel_low6 xdut.sel_low7 xdut.sel_low8 xdut.sel_low9 xdut.rstref_low xdut.selref_low xdut.az_low xdut.gain_low
 set second = 0
 foreach order analog_first digital_first
   if $second = 1
@@ -80,6 +85,9 @@ let rstref_low = v(xdut.rstref_low)
 let selref_low = v(xdut.selref_low)
 let az_low = v(xdut.az_low)
 let gain_low = v(xdut.gain_low)
+  let well_current = -vpw_source#branch
+  meas tran vpw_peak_a max well_current
+  meas tran vpw_least_a min well_current
   meas tran final_current find supply_current at=29.9u
   meas tran final_vbp find vbp at=29.9u
   meas tran final_vbpc find vbpc at=29.9u

@@ -1,0 +1,81 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dark  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "dark_netlist"
+
+
+def schematic():
+    return "\n".join((ROOT / "spice" / f"{block}.sp").read_text() for block in ("pixel", "column_bias", "core"))
+
+
+# DEVICE SEARCH
+
+def test_schematic_names_follow_the_hierarchy():
+    assert dark.pixel_devices(schematic()) == ("xcore.xpix3.xreset", "xcore.xpix3.xfollower")
+
+
+def test_other_pixel_of_the_schematic():
+    assert dark.pixel_devices(schematic(), pixel="7") == ("xcore.xpix7.xreset", "xcore.xpix7.xfollower")
+
+
+def test_extracted_reset_is_found_by_its_nets_not_its_place():
+    # X3 has the gate rst3 but not the node, X2 has the node's neighbour; X4 is the reset, with pd3 on its drain
+    assert dark.pixel_devices((CASES / "extracted.spice").read_text()) == ("xcore.x4", "xcore.x0")
+
+
+def test_reset_with_the_node_on_either_terminal():
+    text = (CASES / "extracted.spice").read_text()
+    swapped = text.replace("X4 pd3 rst3 vrst vpw", "X4 vrst rst3 pd3 vpw")
+    assert dark.pixel_devices(swapped)[0] == "xcore.x4"
+
+
+def test_a_missing_reset_fails():
+    text = (CASES / "extracted.spice").read_text().replace("X4 pd3 rst3", "X4 pd3 rst0")
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices(text)
+
+
+def test_two_resets_on_one_node_fail():
+    text = (CASES / "extracted.spice").read_text().replace("X3 vrst rst3 xpix3_other", "X3 vrst rst3 pd3")
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices(text)
+
+
+def test_a_netlist_without_the_core_fails():
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices((ROOT / "spice" / "pixel.sp").read_text())
+
+
+def test_a_garbled_netlist_fails():
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices("+ w=1u\n.subckt core pd3 rst3\n.ends\n")
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices(".subckt core pd3 rst3\nx1 w=1u\n.ends\n")
+
+
+# DECK
+
+def test_deck_renames_the_probes_and_drops_the_schematic_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted.spice").read_text())
+    text, reset, follower = dark.deck(netlist, tmp_path / "header.spice")
+    assert (reset, follower) == ("xcore.x4", "xcore.x0")
+    assert "@n.xcore.x4.nsg13_hv_nmos[ijs]" in text
+    assert "xcore.xpix3" not in text
+    assert "spice/core.sp" not in text
+    assert text.split("\n")[1] == f".include {tmp_path / 'header.spice'}"
+
+
+def test_deck_with_vpw_open_has_no_well_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted.spice").read_text())
+    closed, _, _ = dark.deck(netlist, tmp_path / "header.spice")
+    opened, _, _ = dark.deck(netlist, tmp_path / "header.spice", vpw_open=True)
+    assert any(line.startswith("rvpw ") for line in closed.split("\n"))
+    assert not any(line.startswith("rvpw ") for line in opened.split("\n"))
