@@ -22,6 +22,7 @@ tran 5n 30u
 let well_current = -vpw_source#branch
 meas tran vpw_first_peak_a max well_current from=0 to=15u
 meas tran vpw_first_least_a min well_current from=0 to=15u
+meas tran vpw_pulse_end_s when well_current=1e-6 fall=1
 meas tran vdda_falling_peak_a max well_current from=19u to=30u
 meas tran vdda_falling_least_a min well_current from=19u to=30u
 meas tran vpw_lowest_v min v(vpw)

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first channel was built, with its cause and the fix. Figures
-are from the schematic at the typical corner unless an entry says otherwise.
+Each entry is a failure met while the channel was built, with its cause and the fix. Figures are
+from the schematic at the typical corner unless an entry says otherwise.
 
 Dark drift far above the limit
 ------------------------------
@@ -46,12 +46,36 @@ contact enclosure 0.07 um, contact to gate 0.11 um, no bent gate on active):
      - 2.88 fA
      - 6.77
 
-Attempt 3 is kept. Every attempt still resets the node to within 1 mV of VRST in under 100 ns at the
+Attempt 3 was kept for the first channel. Every attempt still resets the node to within 1 mV of VRST in under 100 ns at the
 slow corner (ss, 3.0 V, -40 C). In this model the leakage follows only the drawn n+ area and perimeter,
 and a pix diffusion with no STI edge at all, which the rules do not allow, would still give 0.80 fA
 at 1.55 V (1.9 mV/s). The row therefore stays unmet with 6.77 mV/s and is listed in
-signoff/pending. The figure is from the schematic with the drawn geometry typed in, and the row is
-judged later on the extracted core.
+signoff/pending. The figure is from the schematic with the drawn geometry typed in.
+
+The fourth attempt changed the bias, not the shape. Every reset NMOS now sits in one isolated
+p-well (nBuLay under an NWell ring), and the well and its ring are both tied to VPW at 1.2 V, so the
+pix junction sees at most 0.37 V of reverse bias over the pixel range and VPW's tolerance. The pix
+diffusion went back to the kit's default (0.102 pm2, 1.28 um), since the cut corners gave little.
+The dark bench, run as ``signoff sim signoff/ductreadout.toml dark`` at each corner, now takes
+the worst of the pixel at 1.22 V and at VRST and of VPW at 1.18 V and 1.22 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reset body
+     - Worst case
+     - Junction current
+     - drift_mv_s (tt, slow, fast)
+   * - 4
+     - isolated p-well on VPW
+     - pixel at VRST, VPW at 1.18 V
+     - 0.78 fA
+     - 1.839, 1.877, 1.822
+
+The row dark_drift is met on the schematic at every corner, with about 6% of margin. The same
+bench with VPW left open (``make review``, tt at 85 C) gives 7.06 mV/s, because the well floats to
+within 0.1 mV of VSS and the pixel behaves as with a grounded body.
 
 Operating point of the bias pin
 -------------------------------
@@ -113,3 +137,16 @@ Ripple bench lost its quiet value
 The ripple bench kept the quiet run's sampled output as a vector of the first plot, which the later
 runs could not see, so every phase failed. The noise bench lost its column gain the same way after
 its first .noise run. Both values are now kept as control variables.
+
+Noise operating point from the transient fallback
+--------------------------------------------------
+
+Every operating point of the noise bench came from ngspice's transient fallback after gmin and
+source stepping had failed, so its levels were never checked. The pixel nodes were held through
+1 Tohm and inn and inp through 100 Gohm. The pixel nodes are now held by sources of their own, and
+inn and inp by 1 Gohm to OUT and VCM, so both phases converge by dynamic gmin stepping. The bench
+prints the levels that it uses (OUT 1.49996 V, inn 1.49991 V, columns 2.18774 V in the amplify
+phase). 1 Gohm puts a pole near 70 Hz, below the 1 kHz start, and its own noise, about 10 uV at
+the column, stays in the figure. read_noise_uv at typical moved from 183.45 uV with the old holds
+to 155.25 uV, both with VRST noise counted. The difference was not traced further, since the old
+figure came from an unchecked operating point.
