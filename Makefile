@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl readout review test unit signoff pending clean
+.PHONY: all sizing levels controls rtl layout twopixel readout review test unit signoff pending clean
 
 all: rtl sizing
 
@@ -20,6 +20,18 @@ build/gmid/nmos.csv build/gmid/pmos.csv: sizing/gmid.py
 
 levels: build/gmid/nmos.csv
 	$(PYTHON) sizing/levels.py
+
+# LAYOUT
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/column.py
+	$(PYTHON) layout/core.py
+
+# The two-pixel cell checks that Magic puts both resets' bulks on vpw.
+twopixel: layout/twopixel.py layout/column.py
+	$(PYTHON) layout/twopixel.py
+	signoff extract signoff/twopixel.toml twopixel
+	grep -c 'sg13_hv_nmos.*rst[01] vrst vpw ' build/extracted/twopixel.spice | grep -qx 2
 
 # BENCH STIMULI
 controls: $(CONTROLS)
