@@ -31,7 +31,7 @@ build/gds/core.gds: layout/core.py layout/column.py
 twopixel: layout/twopixel.py layout/column.py
 	$(PYTHON) layout/twopixel.py
 	signoff extract signoff/twopixel.toml twopixel
-	grep -c 'sg13_hv_nmos.*rst[01] vrst vpw ' build/extracted/twopixel.spice | grep -qx 2
+	test "$$(awk '$$6 == "sg13_hv_nmos" && $$3 ~ /^rst/ && $$5 == "vpw"' build/extracted/twopixel.spice | wc -l)" = 2
 
 # BENCH STIMULI
 controls: $(CONTROLS)
