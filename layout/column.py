@@ -83,7 +83,7 @@ class Sheet:
             offset = (k - (count - 1) / 2) * (VIA + VIA_SPACE)
             self.square(cut, cx + (0 if vertical else offset), cy + (offset if vertical else 0), VIA)
 
-    def stack(self, cx, cy, low, high, pad=0.31):
+    def stack(self, cx, cy, low, high, pad=0.4):
         """Vias from metal level low up to level high at one point, with a pad on each level between."""
         metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
         cuts = [VIA1, VIA2, VIA3, VIA4]
