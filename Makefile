@@ -30,6 +30,7 @@ build/gds/core.gds: layout/core.py layout/column.py
 # The two-pixel cell checks that Magic puts both resets' bulks on vpw.
 twopixel: layout/twopixel.py layout/column.py
 	$(PYTHON) layout/twopixel.py
+	signoff run signoff/twopixel.toml --only drc,lvs
 	signoff extract signoff/twopixel.toml twopixel
 	test "$$(awk '$$6 == "sg13_hv_nmos" && $$3 ~ /^rst/ && $$5 == "vpw"' build/extracted/twopixel.spice | wc -l)" = 2
 
@@ -65,10 +66,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
-test: unit pending signoff
+test: unit pending twopixel signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,158 @@
+Core layout
+===========
+
+The core is drawn by layout/core.py with gdstk, flat in one top cell ``core``, and written to
+build/gds/core.gds by ``make layout``. The same script writes the picture layout/core.png. The
+pixel column is drawn by layout/column.py, which the two-pixel test cell shares.
+
+.. image:: ../layout/core.png
+
+Floor plan
+----------
+
+The thirteen pixels sit at a pitch of 5.6 um in one column, drawn from the bottom as listed below.
+Every pixel is the same drawing in the same orientation, so the reference follower has the same
+neighbours as the signal followers. The column bias lies under the column, and the two
+decoupling capacitors stand one above the other on its right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (top down)
+     - Instance
+     - rst, sel
+     - Follower source and well
+   * - 12
+     - dummytop
+     - vdda, vss
+     - vdda
+   * - 11 to 2
+     - pix0 to pix9
+     - rst0 to rst9, sel0 to sel9
+     - colsig
+   * - 1
+     - pixref
+     - rstref, selref
+     - colref
+   * - 0
+     - dummybottom
+     - vdda, vss
+     - vdda
+
+Across a pixel, from left to right:
+
+- the Metal2 ends of pdK, rstK and selK at the left edge of the core
+- the isolated p-well with the reset and a p-tap of the well
+- a gap of 2.3 um from the nBuLay to the follower's NWell (NBL.d asks for 2.2 um, and the
+  KLayout deck does not check it)
+- the follower, two 4 um fingers in an NWell of its own, with an n-tap on col under its lower
+  source row
+- the select on the substrate, with a substrate tap beside its source
+- the Metal3 lines vdda, vss, colsig and colref
+
+Metal4 on vss covers the column as a shield. It is tied to the vss line once a pixel.
+
+Isolated p-well
+---------------
+
+All thirteen resets share one hole in an NWell ring, with nBuLay under the hole and under the
+inner part of the ring. The ring and the well are both on vpw. The ring's n-tap runs along the
+left leg only, under the vpw line, with a contact every 0.37 um (LU.d). One tie is enough because
+the ring is one NWell. The ring is 1.6 um wide because its tie needs 0.62 um of NWell on each side under thick gate oxide
+(NW.e1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Width (x)
+     - Length (y)
+   * - NWell ring, outer edge (isolbox w and l in the benches)
+     - 6.17 um
+     - 72.44 um
+   * - nBuLay
+     - 5.37 um
+     - 71.64 um
+   * - Hole (the isolated p-well)
+     - 2.97 um
+     - 69.24 um
+
+Each reset has a p-tap of the well 0.3 um to the left of its vrst diffusion, with its own pSD,
+so no p+ touches an n+ of the reset. Magic would join abutting n+ and p+ through the silicide and
+put pix on vpw. The taps tie the well to the vpw line on the ring's tie, and every N+ in the
+well lies within 1 um of one (LU.b asks for 20 um).
+
+The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 um long. Magic
+extracts it as as = 0.102 pm2 and ps = 1.28 um, the kit default that the schematic's dark figure
+uses. Nothing else is drawn on pix but the follower's gate and the wire between them.
+
+Column bias
+-----------
+
+The six 20 um PMOS are drawn as stacked units, each a mirror finger, a cascode finger, a shared
+drain, a cascode finger and a mirror finger, all 5 um wide, so a device is two units. The units
+stand in one row as C A B B A C, with a dummy at each end whose terminals are all on vdda (LVS
+drops them as shorted).
+
+- C is the reference branch (xmirror and xcascode, drain on vbp)
+- A is the signal column source (xsigmirror and xsigcascode, drain on colsig)
+- B is the reference column source (xrefmirror and xrefcascode, drain on colref)
+
+The mirror gates join on a poly bus above the row and the cascode gates on a poly bus below it.
+The middle nodes of each device are joined on Metal2 across the row, because netgen matches the
+series stack only when every finger shares one middle net. The whole row and the pin switch sit
+in one NWell on vdda with an n-tap along the top.
+
+The rppd of 64 um is five segments of 12.8 um joined by Metal1, on the substrate with a tap
+strip beside it. Each cap_cmim is 36 x 36 um. Its top plate leaves on TopMetal1 to the right and
+steps down to a Metal3 line to vbp or vbpc. Its bottom plate is tied to vdda through Via4 in the
+plate's margin and a Metal4 strip.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Label
+   * - pd0 to pd9, pdref, rst0 to rst9, rstref, sel0 to sel9, selref
+     - Metal2 at the left edge of each pixel
+   * - vdda, vss, colsig, colref
+     - Metal3 lines below the column
+   * - vrst, vpw
+     - Metal1 lines below the column
+   * - vbp, vbpc
+     - Metal2 lines under the bias row, left end
+   * - ibias
+     - Metal1 on the pin switch's drain
+
+Checks
+------
+
+The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, signoff/twopixel.toml) holds two signal
+pixels in one isolated well. ``make twopixel`` runs the kit's DRC and LVS on it and checks that
+Magic extracts the bulk of both resets on vpw. It gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - DRC
+     - LVS
+     - Reset bulks in the extracted netlist
+     - Area
+   * - twopixel
+     - 0 errors
+     - match
+     - X4 pd0 rst0 vrst vpw, X5 pd1 rst1 vrst vpw
+     - 262.7 um2
+   * - core
+     - 0 errors
+     - match
+     - all thirteen on vpw
+     - 6364.5 um2
+
+In the extracted core the followers are all w = 4 um, l = 0.4 um fingers with the same source
+and drain areas, the signal and the reference alike. The dark row of signoff/core.toml does not
+run yet, because its bench probes devices by their schematic names (see signoff/pending).

@@ -39,8 +39,9 @@ less, and its channel leakage is far below a femtoampere.
 
 Every figure below is from the CI run `signoff run signoff/ductreadout.toml` (report in
 build/signoff/ductreadout/report.json), on the schematic: transistors with estimated wire loads and
-plate parasitics. No layout is drawn yet, so no figure is from an extracted layout, and none is from
-the model, which is not built yet. Limits are the specification's. The corners are typical (tt,
+plate parasitics. The core is drawn (doc/layout.rst), but the channel's configuration still
+simulates its schematic, so no figure but core_area is from the layout, and none is from the
+model, which is not built yet. Limits are the specification's. The corners are typical (tt,
 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C.
 
 | Row | Limit | Figure (worst corner) | Source | Corners | Status |
@@ -64,7 +65,7 @@ the model, which is not built yet. Limits are the specification's. The corners a
 | dark_drift_stretch (stretch) | at most 0.5 mV/s | 7.60 mV/s (slow) | schematic | tt, slow, fast at 85 C | unmet |
 | follower_gain (reported) | none | 0.9909 to 0.9915 | schematic | tt, slow, fast | reported |
 | reset_ktc (reported) | none | 86.7 to 107.4 uV | schematic | tt, slow, fast | reported |
-| core_area (reported) | none | none | core not drawn | none | not measured |
+| core_area (core.area_um2) | none | 6364.5 um2 | drawn core, `signoff run signoff/core.toml` | none | reported |
 
 The worst read of the readout bench is 1.60% of full scale from its nominal value (pixel 9 at
 10x, fast corner), against the 10% that pixels_ok allows. The dark figure is the physical leakage
@@ -76,12 +77,12 @@ Unmet rows and every part not built yet are listed in `signoff/pending`, which C
 
 | Block | File | Ports |
 |---|---|---|
-| pixel | spice/pixel.sp | pix rst sel col vrst vss |
+| pixel | spice/pixel.sp | pix rst sel col vrst vpw vss |
 | column_bias | spice/column_bias.sp | ibias colsig colref vbp vbpc vdda vss |
 | ota | spice/ota.sp | inp inn out vbp vbpc vdda vss |
 | feedback | spice/feedback.sp | colsig colref inn inp out vcm az azb gain gainb vss vdda |
 | level_shifter | spice/level_shifter.sp | in out outb vddd vdda vss |
-| core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst ibias vbp vbpc vdda vss |
+| core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
 | ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vcm ibias out vdda vddd vss |
 | sequencer | rtl/sequencer.sv | clk rst_n enable gain10 frame_cycles[31:0], sel[9:0] rst_pix[9:0] sel_ref rst_ref az gain sample pixel[3:0] valid |
 
@@ -117,6 +118,8 @@ packages and make and git, and stops if a tool or the kit is missing.
 | `make test` | unit tests of the measurement code, the pending list, and `signoff run` on every configuration |
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
+| `make layout` | layout/core.py draws the core into build/gds/core.gds and writes its picture layout/core.png |
+| `make twopixel` | DRC and LVS of the two-pixel test cell, and a check that both resets' bulks extract on vpw |
 | `make review` | longer readouts outside CI: frames of 500 cycles, and a dark pixel beside an overexposed one |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
@@ -126,3 +129,4 @@ run ends with SIGNOFF OPEN.
 
 - doc/design_review.rst: the review cases, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
+- doc/layout.rst: floor plan, isolated p-well and checks of the drawn core
