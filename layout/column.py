@@ -1,5 +1,3 @@
-"""Drawing of the pixel column in IHP SG13G2 layers, shared by the core and the two-pixel test cell."""
-
 import gdstk
 
 GRID = 0.005
@@ -36,7 +34,7 @@ VIA = 0.19  # Via1 to Via4
 VIA_SPACE = 0.22
 PITCH = 5.6  # pixel pitch along the column
 
-# Metal3 lines on the right of the column, left to right
+# METAL3 LINES
 LINE_WIDTH = 0.6
 LINE_SPACE = 0.6
 LINE_START = 16.7
@@ -94,7 +92,6 @@ class Sheet:
 
 
 # ISOLATED WELL
-# x of the ring and of the devices inside the hole
 RING = 1.6  # NWell ring width, so that its tie keeps 0.62 of NWell on both sides (NW.e1)
 RING_LEFT = 0.5
 HOLE_LEFT = RING_LEFT + RING
@@ -107,7 +104,7 @@ RING_RIGHT = HOLE_RIGHT + RING
 NBL_INSET = 0.4  # nBuLay edge inside the ring's outer edge, as in the kit's isolbox
 WELL_OUTER = (RING_LEFT, RING_RIGHT)
 
-# y of a pixel's shapes from its origin
+# PIXEL
 FOLLOWER_Y = 2.03
 ROW = {"ntap": 1.67, "s1": 2.18, "d": 2.96, "s2": 3.74}  # centres of the follower's rows
 TAP_Y = (2.56, 3.36)
@@ -118,7 +115,6 @@ PIX_Y = ROW["d"]
 COL_Y = ROW["s2"]
 VSS_Y = ROW["d"]
 
-# x of the follower and the select
 FOLLOWER_X = RING_RIGHT - NBL_INSET + 2.3 + 0.62  # NBL.d (2.2 um) from the nBuLay to the follower's NWell
 FOLLOWER_W = 4.0
 SELECT_X = FOLLOWER_X + FOLLOWER_W + 0.62 + 0.62
@@ -240,8 +236,8 @@ def to_line(sheet, x, y, index):
 
 
 def pixel(sheet, y, lines, rst=None, sel=None, pd=None, col=None, rst_line=None, sel_line=None):
-    """One pixel at height y. Named nets leave on Metal2 to the left edge with a label, others go to a
-    Metal3 line by index (col always does)."""
+    """One pixel at height y. A named rst, sel or pd leaves on Metal2 to the left edge with its label,
+    and an unnamed one goes to a Metal3 line by index, as col always does."""
     rst_x, pix_x = reset(sheet, y)
     strap, col_x = follower(sheet, y)
     sel_x, vss_x = select(sheet, y)

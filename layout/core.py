@@ -1,5 +1,3 @@
-"""Writes build/gds/core.gds (top cell core) and its picture layout/core.png."""
-
 import pathlib
 import sys
 
@@ -12,7 +10,7 @@ from column import (ACTIV, CONT, CUT, EXTBLOCK, METAL1, METAL2, METAL3, METAL4, 
 
 LINES = ["vdda", "vss", "colsig", "colref"]
 
-# Bias row: x of its left end, y of its active
+# BIAS ROW
 X0 = 0.5
 ACTIVE = (-11.0, -6.0)
 FINGER = ACTIVE[1] - ACTIVE[0]  # 5 um fingers, four to a 20 um device
@@ -26,7 +24,7 @@ CASCODE_BUS = ACTIVE[0] - 0.70  # poly of the cascode gates, below the row
 NTAP_ROW = ACTIVE[1] + 1.15
 MIDDLE_TRACK = {"C": -7.0, "A": -8.0, "B": -9.0}
 
-# Decoupling capacitors, one above the other right of the column
+# DECOUPLING CAPACITORS
 CAP = 36.0
 CAP_X = 25.0
 CAP_Y = {"vbp": 2.0, "vbpc": 40.0}
@@ -87,7 +85,7 @@ def bias_row(sheet):
     right = x
     sheet.box(ACTIV, X0, bottom, right, top)
 
-    # sources up to the vdda bus over the n tap; the outer ones also reach their dummy's gate
+    # sources up to the vdda bus, the outer two also to their dummy's gate
     for centre in vdda_strips:
         sheet.contacts_y(centre, bottom + 0.07, top - 0.07)
         low = bottom - 0.35 if centre in (vdda_strips[0], vdda_strips[-1]) else bottom
@@ -101,7 +99,7 @@ def bias_row(sheet):
             sheet.square(VIA1, centre, y, VIA)
         sheet.box(METAL2, middles[unit][0] - 0.15, y - 0.1, middles[unit][-1] + 0.15, y + 0.1)
 
-    # gate buses: mirror (vbp) above, contacted left of the row; cascode (vbpc) below, contacted right of it
+    # mirror gate bus (vbp) above, cascode gate bus (vbpc) below
     sheet.box(POLY, X0 - 1.0, MIRROR_BUS, right, MIRROR_BUS + 0.3)
     sheet.box(POLY, cascodes[0], CASCODE_BUS - 0.3, right + 1.0, CASCODE_BUS)
     for x_contact, y_contact, line in ((X0 - 0.75, MIRROR_BUS + 0.15, "vbp"), (right + 0.75, CASCODE_BUS - 0.15, "vbpc")):
@@ -152,7 +150,7 @@ def resistor(sheet):
     for layer in (PSD, EXTBLOCK):
         sheet.box(layer, RESISTOR_X - 0.18, bottom - 0.61, right + 0.18, RESISTOR_TOP + 0.61)
 
-    # ends on Metal2 straight to their lines, which lie between the heads
+    # both ends down or up to their Metal2 lines
     for x, head, line in ((RESISTOR_X + 0.25, RESISTOR_TOP + 0.28, "vbp"), (right - 0.25, bottom - 0.28, "vbpc")):
         sheet.square(VIA1, x, head, VIA)
         sheet.box(METAL2, x - 0.15, min(head, BUS[line]) - 0.15, x + 0.15, max(head, BUS[line]) + 0.15)
@@ -184,11 +182,11 @@ def capacitor(sheet, name):
         for j in range(steps):
             sheet.box(VMIM, x0 + 0.78 + i * 1.26, y0 + 0.78 + j * 1.26, x0 + 1.2 + i * 1.26, y0 + 1.2 + j * 1.26)
 
-    # bottom plate down to the vdda strip through the plate's margin
+    # bottom plate to the vdda strip
     for k in range(int(CAP / 1.0)):
         sheet.square(VIA4, x0 - 0.3, y0 + 0.5 + k, VIA)
 
-    # top plate out to the right, down to Metal3
+    # top plate out to its Metal3 line
     middle = y0 + CAP / 2
     line = CAP_LINE[name]
     sheet.box(TOPMETAL1, x0 + CAP - 1.0, middle - 0.82, line + 1.0, middle + 0.82)
@@ -208,7 +206,7 @@ def draw():
     sheet = column.Sheet("core")
 
     # COLUMN
-    # top to bottom: dummy, pix0 .. pix9, reference, dummy; rows are drawn from the bottom
+    # dummy, pix0 to pix9, reference and dummy from the top, drawn from the bottom
     vdda, vss, colsig, colref = (LINES.index(name) for name in LINES)
     dummy = dict(col=vdda, rst_line=vdda, sel_line=vss)
     rows = [dummy, dict(pd="pdref", rst="rstref", sel="selref", col=colref)]
@@ -247,7 +245,7 @@ def draw():
             sheet.box(METAL3, left, BUS[name] - 0.3, right_edge, low)
             sheet.square(VIA2, middle, BUS[name], VIA)
 
-    # substrate ties: a row under the Metal2 lines and a strip beside the resistor
+    # substrate ties
     substrate_tap(sheet, X0, pin_right, TAP_ROW)
     substrate_tap(sheet, resistor_bottom, RESISTOR_TOP + 0.3, RESISTOR_X - 0.7, horizontal=False)
     vss_x = (line["vss"][0] + line["vss"][1]) / 2
@@ -285,10 +283,11 @@ def picture(cell, path):
     axes.set_xlabel("um")
     axes.set_title("core: pixel column, column bias and decoupling")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Description": "made by layout/core.py"})
 
 
 def main():
+    # the GDS, and the committed picture layout/core.png made from the same cell
     cell = draw()
     library = gdstk.Library("core", unit=1e-6, precision=1e-9)
     library.add(cell)

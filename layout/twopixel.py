@@ -1,5 +1,3 @@
-"""Two pixels whose resets share one isolated p-well, as a check of the well's extraction."""
-
 import pathlib
 import sys
 
