@@ -27,12 +27,12 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py layout/column.py
 	$(PYTHON) layout/core.py
 
-# The two-pixel cell checks that Magic puts both resets' bulks on vpw.
+# Two pixels in one isolated well. LVS holds both resets' bulks to vpw, and the extracted
+# netlist is left in build/extracted/twopixel.spice for reading.
 twopixel: layout/twopixel.py layout/column.py
 	$(PYTHON) layout/twopixel.py
 	signoff run signoff/twopixel.toml --only drc,lvs
 	signoff extract signoff/twopixel.toml twopixel
-	test "$$(awk '$$6 == "sg13_hv_nmos" && $$3 ~ /^rst/ && $$5 == "vpw"' build/extracted/twopixel.spice | wc -l)" = 2
 
 # BENCH STIMULI
 controls: $(CONTROLS)

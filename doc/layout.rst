@@ -131,8 +131,9 @@ Checks
 ------
 
 The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, signoff/twopixel.toml) holds two signal
-pixels in one isolated well. ``make twopixel`` runs the kit's DRC and LVS on it and checks that
-Magic extracts the bulk of both resets on vpw. It gave:
+pixels in one isolated well. ``make twopixel`` runs the kit's DRC and LVS on it, and LVS holds the
+bulk of both resets to vpw. The extracted netlist (build/extracted/twopixel.spice) was read as
+well. It gave:
 
 .. list-table::
    :header-rows: 1

@@ -119,7 +119,7 @@ packages and make and git, and stops if a tool or the kit is missing.
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make layout` | layout/core.py draws the core into build/gds/core.gds and writes its picture layout/core.png |
-| `make twopixel` | DRC and LVS of the two-pixel test cell, and a check that both resets' bulks extract on vpw |
+| `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets share one isolated well on vpw |
 | `make review` | longer readouts outside CI: frames of 500 cycles, and a dark pixel beside an overexposed one |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
