@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl readout review crossings layout rules test unit signoff pending clean
+.PHONY: all sizing levels controls rtl layout twopixel rules readout review crossings test unit signoff pending clean
 
 all: rtl sizing
 
@@ -20,6 +20,23 @@ build/gmid/nmos.csv build/gmid/pmos.csv: sizing/gmid.py
 
 levels: build/gmid/nmos.csv
 	$(PYTHON) sizing/levels.py
+
+# LAYOUT
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/column.py
+	$(PYTHON) layout/core.py
+
+# Two pixels in one isolated well. LVS holds both resets' bulks to vpw, and the extracted
+# netlist is left in build/extracted/twopixel.spice for reading.
+twopixel: layout/twopixel.py layout/column.py
+	$(PYTHON) layout/twopixel.py
+	signoff run review/twopixel.toml --only drc,lvs
+	signoff extract review/twopixel.toml twopixel
+
+# Own measures of LU.b, the wide-metal spacings and NBL.d on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/core.gds
 
 # BENCH STIMULI
 controls: $(CONTROLS)
@@ -48,12 +65,6 @@ review: rtl
 	signoff sim review/review.toml dark_vpw_open --corner tt --at temp=85 > build/dark_vpw_open.txt
 	signoff sim review/review.toml startup_vpw --corner tt > build/startup_vpw.txt
 
-# LAYOUT
-# layout/core.py makes build/gds/core.gds
-layout:
-
-rules: layout
-	$(PYTHON) layout/rules.py build/gds/core.gds
 
 # CROSSINGS
 # Each block's shortest bench once at each crossing of the ranges, outside CI, one run at a time.
@@ -81,10 +92,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run signoff/core.toml
 
-test: unit pending signoff
+test: unit pending twopixel rules signoff
 
 clean:
 	rm -rf build
