@@ -75,7 +75,7 @@ def devices(circuits, top, nets, path=()):
 
 
 def pixel_devices(text, pixel=PIXEL, top="core"):
-    """Paths of the reset NMOS and the follower PMOS on the node pd<pixel>, below an instance xcore."""
+    """Path of the reset NMOS on the node pd<pixel>, of each follower finger, and whether pix is the reset's drain."""
     circuits = subcircuits(text)
     if top not in circuits:
         raise BenchError(f"the netlist holds no subcircuit {top}")
@@ -84,12 +84,13 @@ def pixel_devices(text, pixel=PIXEL, top="core"):
     resets, followers = [], []
     for path, nets, master in devices(circuits, top, identity):
         if master == "sg13_hv_nmos" and nets[1] == gate and node in (nets[0], nets[2]):
-            resets.append(path)
+            resets.append((path, nets[0] == node))
         if master == "sg13_hv_pmos" and nets[1] == node:
             followers.append(path)
-    if len(resets) != 1 or len(followers) != 1:
-        raise BenchError(f"pixel {pixel} needs one reset and one follower, found {len(resets)} and {len(followers)}")
-    return ".".join(("xcore",) + resets[0]), ".".join(("xcore",) + followers[0])
+    if len(resets) != 1 or not followers:
+        raise BenchError(f"pixel {pixel} needs one reset and a follower, found {len(resets)} and {len(followers)}")
+    (path, on_drain), = resets
+    return ".".join(("xcore",) + path), [".".join(("xcore",) + path) for path in followers], on_drain
 
 
 # DECK
@@ -100,7 +101,7 @@ def deck(netlist, header, vpw_open=False):
     missing = [block for block in SCHEMATICS
                if not re.search(rf"^\s*\.subckt\s+{block}\s", text, re.IGNORECASE | re.MULTILINE)]
     source = "\n".join([text] + [(ROOT / "spice" / f"{block}.sp").read_text() for block in missing])
-    reset, follower = pixel_devices(source)
+    reset, follower, on_drain = pixel_devices(source)
     lines = DECK.read_text().split("\n")
     body = []
     for line in lines[1:]:
@@ -109,9 +110,16 @@ def deck(netlist, header, vpw_open=False):
             if words[1] == "../spice/core.sp":
                 continue
             line = f".include {(DECK.parent / words[1]).resolve()}"
+        if on_drain and line.strip() == "set orientation = 1":
+            line = "set orientation = -1"
         if vpw_open and words[:1] == ["rvpw"]:
             line = "* VPW left open"
-        body.append(line.replace(RESET, reset).replace(FOLLOWER, follower))
+        if FOLLOWER in line:
+            name, _, value = line.partition("=")
+            line = name + "= " + " + ".join(f"({value.strip().replace(FOLLOWER, finger)})" for finger in follower)
+        body.append(line.replace(RESET, reset))
+    if on_drain and "set orientation = -1" not in body:
+        raise BenchError(f"{DECK.name} has no line 'set orientation = 1' to turn for pix on the drain pin")
     head = [lines[0], f".include {header}", f".include {netlist}"]
     head += [f".include {ROOT / 'spice' / (block + '.sp')}" for block in missing]
     return "\n".join(head + body) + "\n", reset, follower
@@ -134,7 +142,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     (folder / "dark.sp").write_text(text)
-    print(f"* reset {reset}, follower {follower}")
+    print(f"* reset {reset}, follower {' '.join(follower)}")
     run = subprocess.run(["ngspice", "-b", "dark.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "dark.log").write_text(run.stdout + run.stderr)
     errors = [line for line in (run.stdout + run.stderr).split("\n") if re.match(r"\s*error", line, re.IGNORECASE)]

@@ -16,7 +16,7 @@ vvpw vpwsource 0 1.2
 rvpw vpwsource vpw 10k
 
 * RESET WELL
-xisolation vpw vpw 0 isolbox w=6u l=160u
+xisolation vpw vpw 0 isolbox w=6.17u l=72.44u
 
 * CONTROLS
 * Pixel 3 integrates with its reset off. The other pixels are held in reset, pixel 0 holds
@@ -75,7 +75,10 @@ set supply = $&supply
 * Physical current out of the node: the reset transistor's current into its pix terminal, which
 * is its source unless the model has swapped source and drain, and the follower's gate current.
 * Both leave out the fixed 1e-15 S that the model puts between drain and source.
+* The model reports source and drain after its own interchange, so the flag follows the pin that
+* pix is drawn on: orientation is 1 with pix on the source pin and -1 with pix on the drain pin.
 define pixside(source, drain, flag) (source * (flag >= 0) + drain * (flag < 0))
+set orientation = 1
 
 foreach well 1.18 1.22
   alter vvpw dc = $well
@@ -84,7 +87,7 @@ foreach well 1.18 1.22
     foreach selected 0 $supply
       alter vsel3 dc = $selected
       op
-      let flag = @n.xcore.xpix3.xreset.nsg13_hv_nmos[sdint]
+      let flag = @n.xcore.xpix3.xreset.nsg13_hv_nmos[sdint] * $orientation
       let reset_current = pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ise], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ide], flag)
       let vgs = @n.xcore.xpix3.xreset.nsg13_hv_nmos[vgs]
       let junction = -pixside(@n.xcore.xpix3.xreset.nsg13_hv_nmos[ijs], @n.xcore.xpix3.xreset.nsg13_hv_nmos[ijd], flag)

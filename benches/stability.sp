@@ -17,7 +17,7 @@ rvrst vrstsource vrst 1k
 xcvrst vrst vss cap_cmim w=115u l=115u
 vvpw vpwsource vss 1.2
 rvpw vpwsource vpw 10k
-xisolation vpw vpw vss isolbox w=6u l=160u
+xisolation vpw vpw vss isolbox w=6.17u l=72.44u
 
 vvcm vcmsource vss 1.5
 rvcm vcmsource vcm 1k

@@ -17,22 +17,30 @@ def schematic():
 # DEVICE SEARCH
 
 def test_schematic_names_follow_the_hierarchy():
-    assert dark.pixel_devices(schematic()) == ("xcore.xpix3.xreset", "xcore.xpix3.xfollower")
+    assert dark.pixel_devices(schematic()) == ("xcore.xpix3.xreset", ["xcore.xpix3.xfollower"], False)
 
 
 def test_other_pixel_of_the_schematic():
-    assert dark.pixel_devices(schematic(), pixel="7") == ("xcore.xpix7.xreset", "xcore.xpix7.xfollower")
+    assert dark.pixel_devices(schematic(), pixel="7") == ("xcore.xpix7.xreset", ["xcore.xpix7.xfollower"], False)
 
 
 def test_extracted_reset_is_found_by_its_nets_not_its_place():
     # X3 has the gate rst3 but not the node, X2 has the node's neighbour; X4 is the reset, with pd3 on its drain
-    assert dark.pixel_devices((CASES / "extracted.spice").read_text()) == ("xcore.x4", "xcore.x0")
+    assert dark.pixel_devices((CASES / "extracted.spice").read_text()) == ("xcore.x4", ["xcore.x0", "xcore.x6"], True)
 
 
 def test_reset_with_the_node_on_either_terminal():
     text = (CASES / "extracted.spice").read_text()
     swapped = text.replace("X4 pd3 rst3 vrst vpw", "X4 vrst rst3 pd3 vpw")
     assert dark.pixel_devices(swapped)[0] == "xcore.x4"
+    assert dark.pixel_devices(swapped)[2] is False
+
+
+def test_a_missing_follower_fails():
+    lines = (CASES / "extracted.spice").read_text().split("\n")
+    text = "\n".join(line for line in lines if not line.startswith(("X0 ", "X6 ")))
+    with pytest.raises(dark.BenchError):
+        dark.pixel_devices(text)
 
 
 def test_a_missing_reset_fails():
@@ -65,8 +73,11 @@ def test_deck_renames_the_probes_and_drops_the_schematic_core(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "extracted.spice").read_text())
     text, reset, follower = dark.deck(netlist, tmp_path / "header.spice")
-    assert (reset, follower) == ("xcore.x4", "xcore.x0")
+    assert (reset, follower) == ("xcore.x4", ["xcore.x0", "xcore.x6"])
     assert "@n.xcore.x4.nsg13_hv_nmos[ijs]" in text
+    assert "set orientation = -1" in text
+    gate = next(line for line in text.split("\n") if line.strip().startswith("let gate"))
+    assert "xcore.x0.nsg13_hv_pmos[ige]" in gate and "xcore.x6.nsg13_hv_pmos[ige]" in gate and " + " in gate
     assert "xcore.xpix3" not in text
     assert "spice/core.sp" not in text
     assert text.split("\n")[1] == f".include {tmp_path / 'header.spice'}"
@@ -79,3 +90,11 @@ def test_deck_with_vpw_open_has_no_well_source(tmp_path):
     opened, _, _ = dark.deck(netlist, tmp_path / "header.spice", vpw_open=True)
     assert any(line.startswith("rvpw ") for line in closed.split("\n"))
     assert not any(line.startswith("rvpw ") for line in opened.split("\n"))
+
+
+def test_deck_keeps_the_orientation_with_pix_on_the_source(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted.spice").read_text().replace("X4 pd3 rst3 vrst vpw", "X4 vrst rst3 pd3 vpw"))
+    text, _, _ = dark.deck(netlist, tmp_path / "header.spice")
+    assert "set orientation = 1" in text.split("\n")
+    assert "set orientation = -1" not in text

@@ -7,5 +7,6 @@ X3 vrst rst3 xpix3_other vpw sg13_hv_nmos w=0.3u l=0.45u
 X4 pd3 rst3 vrst vpw sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u
 + w=0.3u l=0.45u
 X5 xpix0_follow pd0 colsig colsig sg13_hv_pmos w=4u l=0.4u
+X6 colsig pd3 xpix3_follow colsig sg13_hv_pmos w=4u l=0.4u
 Cw0 pd3 vss 1f
 .ends core
