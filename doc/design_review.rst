@@ -3,7 +3,9 @@ Design review
 
 The channel plan was reviewed before design work by working concrete cases through it, and the
 plan was changed for each fault found. A second reading of the plan and the specification added
-three cases (R1 to R3 below). The table keeps each failing case, its severity, the fix, and the
+three cases (R1 to R3 below). The move of every reset into an isolated p-well on VPW was reviewed
+the same way (W1 to W5), and the review of the first channel asked for four repairs of its benches
+(R4 to R7). The table keeps each failing case, its severity, the fix, and the
 test or run that covers it now. Unless a row says otherwise, a figure is from the schematic at the
 typical corner, in the run named in the README's results table.
 
@@ -61,16 +63,18 @@ typical corner, in the run named in the README's results table.
      - serious
      - rst_ref is held through the idle and released 7 cycles before the clamp of slot 0.
      - The logic bench checks the rst_ref low time before every clamp (700 ns through the level
-       shifters in the d_cosim bench). The offset run with a dark current on the reference and a
-       long frame is not built yet and is listed in signoff/pending.
+       shifters in the d_cosim bench). offset_reference_dark reads a dark frame of 1000 cycles with
+       1 nA on the reference, and the project's row of that name holds pixel 0 against the mean of
+       pixels 1 to 9 within 0.5 mV at every corner (-0.0014 mV at typical).
    * - 6
      - The kit's PSP model puts 1e-15 S between drain and source, which alone feeds 0.35 fA at the
        1.2 V floor, and the kit's hv NMOS has no GIDL.
      - serious
      - drift_mv_s is the physical leakage from the model's junction, gate and channel currents at
        1.2 V and at VRST, and drift_raw_mv_s prints the raw node current beside it.
-     - dark at 85 C prints both, and drift_same_sign (1 at typical). The row misses its limit
-       (see Design failures) and is listed in signoff/pending.
+     - dark at 85 C prints both, and drift_same_sign. With the isolated well the row is met on the
+       schematic and on the extracted core (1.848 mV/s at typical, extracted). The bench finds the
+       reset by its nets, so the figure is the model's own on either netlist.
    * - 7
      - The OTA's ripple is stored at the clamp and seen again at the sample, which multiplies it by
        up to 1.62 at 1 MHz, and the worst of four fixed phases can read 0.71 of the true peak.
@@ -122,8 +126,9 @@ typical corner, in the run named in the README's results table.
      - serious
      - VRST needs its own limits on noise up to 8 MHz and on drift over one frame, and the read
        noise figure must count that noise for two independent releases.
-     - Not built yet. The rule and the case are listed in signoff/pending until the datasheet's
-       levels table and the noise bench carry them.
+     - VRST is specified at most 50 uVrms from 1 kHz to 8 MHz and at most 0.1 mV of drift over one
+       frame. read_noise_uv counts that noise for two releases (70.7 uV at the column), with a unit
+       test of the sum. The drift limit stands in the levels table of the README.
    * - R3
      - A settle bench whose record ends shortly after 2 us has no settled value, and a loop twice
        as slow as budgeted still passes.
@@ -131,3 +136,71 @@ typical corner, in the run named in the README's results table.
      - The settle bench holds az low and both resets high for 7 us after select and takes the
        final value from the last 0.5 us of the record.
      - settle in CI at every corner.
+   * - W1
+     - With the NWell ring on VDDA, VPW up before VDDA (or VDDA falling first) forward-biases the
+       well-to-ring junction, about 1 mA from a stiff VPW.
+     - serious
+     - The ring is tied to VPW with the well, so the well-to-ring junction is never biased.
+     - startup_vpw in ``make review`` (tt, schematic, isolbox in the bench). With VPW first the
+       unpowered pixel nodes sit near 0 V, and the 13 reset pix junctions draw 32 uA from VPW at
+       the first instant. VPW sags to 0.88 V through its 10 kohm, and the current falls below
+       1 uA after 0.3 us, once the photodiodes have charged. With VDDA falling first the VPW
+       current stays under 66 nA. The model has no bipolar action, so the lateral transistor
+       of the reset is not simulated in that first 0.3 us. The CI start-up bench runs with VPW up
+       from t = 0 and prints the VPW current.
+   * - W2
+     - Magic might join a reset to the well tap only when their diffusions lie close together.
+     - serious as raised, not confirmed
+     - Taps sit beside the sources, never touching them. A two-pixel test cell goes through Magic
+       and netgen first.
+     - ``make twopixel`` runs DRC, LVS and the extraction of the two-pixel cell. Both resets
+       extract with their bulk on vpw. In the extracted core every one of the 13 resets has its
+       bulk on vpw, and LVS matches.
+   * - W3
+     - Magic extracts no well capacitance or isolbox, and with VPW open the ring's leakage could
+       only leave through the pixel diffusions.
+     - minor
+     - Benches that power the core put the kit's isolbox (6.17 by 72.44 um, the drawn ring)
+       between vpw and vss. A VPW-open case is run once.
+     - dark_vpw_open in ``make review`` (tt at 85 C, schematic): the well floats to within 0.1 mV of
+       VSS and the drift is 7.06 mV/s, as with a grounded body.
+   * - W4
+     - VPW within 20 mV of 1.2 V can sit above a 1.2 V floor, and at 1.18 V the reverse bias at VRST
+       is 0.37 V.
+     - minor
+     - The lowest in-range pixel level is 1.22 V. The dark figure is the worst over 1.22 V and VRST
+       and over VPW at 1.18 and 1.22 V.
+     - dark in CI at every corner on the extracted core, with the worst case printed
+       (drift_level_v 1.55, drift_vpw_v 1.18 at every corner run so far).
+   * - W5
+     - The KLayout deck does not check NBL.d (2.2 um from nBuLay to an unrelated NWell).
+     - minor
+     - The followers' wells sit 2.3 um from the nBuLay. The project's layout rule script measures
+       NBL.d beside LU.b and the wide-metal spacings.
+     - ``make rules`` in CI on the drawn core (0 violations of each rule). Its unit tests plant
+       each rule at known distances. The planted fault fault_layout drops the substrate taps of the
+       middle pixels, and the script reports LU.b.
+   * - R4
+     - The settle bench selected pixel 0 from t = 0, so the column's step was not inside the 2 us.
+     - serious
+     - Pixel 9, held at VRST, keeps the column until pixel 0 is selected at t_select, and hands it
+       over one cycle later, make before break.
+     - settle in CI at every corner (1498 ns at typical and 1505 ns at fast on the schematic).
+   * - R5
+     - The noise and dark benches reached their operating points only through ngspice's transient
+       fallback.
+     - serious
+     - The noise bench holds the pixel nodes with sources and inn and inp through 1 Gohm. The dark
+       bench converges by gmin stepping. Both print the levels that they use.
+     - noise and dark in CI. No run falls back to the transient operating point (see Design
+       failures, section Noise operating point from the transient fallback).
+   * - R6
+     - The start-up bench started the photodiode nodes at VRST while its supplies started at 0 V.
+     - minor
+     - The photodiode nodes start at 0 V.
+     - startup in CI at every corner.
+   * - R7
+     - Finding 5 had no run with a dark reference.
+     - serious
+     - offset_reference_dark, as in row 5.
+     - CI at every corner.
