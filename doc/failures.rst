@@ -150,3 +150,19 @@ phase). 1 Gohm puts a pole near 70 Hz, below the 1 kHz start, and its own noise,
 the column, stays in the figure. read_noise_uv at typical moved from 183.45 uV with the old holds
 to 155.25 uV, both with VRST noise counted. The difference was not traced further, since the old
 figure came from an unchecked operating point.
+
+Ripple through the pixel wiring
+-------------------------------
+
+The first drawing of the core brought the rejection at typical from 55.85 dB on the schematic
+down to 43.2 dB on the extracted core (``signoff sim signoff/ductreadout.toml ripple --corner
+tt``). Removing groups of extracted capacitors from a copy of the run's netlist found the cause
+in the pixel nodes alone. The pd Metal2 line ran from the left edge to the follower beside the rst
+and sel lines, 0.59 fF to rst and 0.67 fF to sel in each pixel. Those lines swing a full VDDA at
+every edge while the pixel floats (sel at the select, rst at the release), so each edge leaves a
+step on the node that scales with VDDA at that instant. The signal pixel and the reference switch
+at different times, so the two steps carry different ripple phases and add instead of cancelling.
+The pix wire now runs only from the reset's source to the follower's gate, with the pd label on
+it, and a vss Metal2 shield lies between it and the sel line. Both couplings fell below 0.05 fF,
+and the rejection at typical is 55.74 dB on the extracted core, with 55.13 dB as the worst of the
+10 mismatch samples.

@@ -86,6 +86,14 @@ The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 u
 extracts it as as = 0.102 pm2 and ps = 1.28 um, the kit default that the schematic's dark figure
 uses. Nothing else is drawn on pix but the follower's gate and the wire between them.
 
+That wire is a short Metal2 run from the reset's source to the follower's gate strap, with a vss
+Metal2 shield between it and the sel line below. rst and sel swing a full VDDA at every edge, and
+the pixel floats when they switch, so their coupling onto pix carries VDDA ripple into the read.
+The first drawing ran pix on Metal2 from the left edge beside both lines (0.67 fF to sel and
+0.59 fF to rst in the extraction), which cut the rejection at typical from 55.9 dB on the schematic
+to 43.2 dB on the extracted core. With the short run and the shield both couplings are under
+0.05 fF.
+
 Column bias
 -----------
 
@@ -116,8 +124,10 @@ Ports
 
    * - Ports
      - Label
-   * - pd0 to pd9, pdref, rst0 to rst9, rstref, sel0 to sel9, selref
+   * - rst0 to rst9, rstref, sel0 to sel9, selref
      - Metal2 at the left edge of each pixel
+   * - pd0 to pd9, pdref
+     - Metal2 on the pix run of each pixel, between the reset and the follower
    * - vdda, vss, colsig, colref
      - Metal3 lines below the column
    * - vrst, vpw
@@ -130,7 +140,7 @@ Ports
 Checks
 ------
 
-The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, signoff/twopixel.toml) holds two signal
+The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, review/twopixel.toml) holds two signal
 pixels in one isolated well. ``make twopixel`` runs the kit's DRC and LVS on it, and LVS holds the
 bulk of both resets to vpw. The extracted netlist (build/extracted/twopixel.spice) was read as
 well. It gave:
@@ -155,5 +165,7 @@ well. It gave:
      - 6364.5 um2
 
 In the extracted core the followers are all w = 4 um, l = 0.4 um fingers with the same source
-and drain areas, the signal and the reference alike. The dark row of signoff/core.toml does not
-run yet, because its bench probes devices by their schematic names (see signoff/pending).
+and drain areas, the signal and the reference alike. The dark bench finds the reset of pixel 3 in
+the extracted netlist by its nets, so signoff/core.toml judges dark_drift on the drawn core.
+``make rules`` measures LU.b, the wide-metal spacings and NBL.d on the drawn core with the
+project's own script (layout/rules.py), and finds no violation.

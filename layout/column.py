@@ -242,10 +242,14 @@ def pixel(sheet, y, lines, rst=None, sel=None, pd=None, col=None, rst_line=None,
     strap, col_x = follower(sheet, y)
     sel_x, vss_x = select(sheet, y)
 
-    # pix from the reset's source to the follower's gate, and on to the left edge
-    sheet.box(METAL2, 0, y + PIX_Y - 0.1, strap + 0.15, y + PIX_Y + 0.1)
+    # pix from the reset's source to the follower's gate only, with a vss shield below it. Every
+    # edge of rst and sel swings VDDA, so their coupling onto the floating pix must stay small.
+    sheet.box(METAL2, pix_x - 0.15, y + PIX_Y - 0.1, strap + 0.15, y + PIX_Y + 0.1)
     if pd:
-        sheet.label(METAL2, pd, 0.1, y + PIX_Y)
+        sheet.label(METAL2, pd, pix_x + 0.5, y + PIX_Y)
+    shield_y = y + (SEL_Y + PIX_Y) / 2
+    sheet.box(METAL2, pix_x - 0.15, shield_y - 0.1, strap + 0.15, shield_y + 0.1)
+    sheet.stack(pix_x + 0.6, shield_y, 2, 4)
 
     if rst:
         sheet.box(METAL2, 0, y + RST_Y - 0.1, rst_x + 0.15, y + RST_Y + 0.1)

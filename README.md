@@ -7,14 +7,17 @@ raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog
 
 The pixel's NMOS reset sits with its gate at VSS whenever the pixel integrates, and the pixel node
 never falls below 1.2 V. The off reset transistor therefore sees a gate-source voltage of -1.2 V or
-less, and its channel leakage is far below a femtoampere.
+less, and its channel leakage is far below a femtoampere. Every reset sits in one isolated p-well
+(nBuLay under an NWell ring), and the well and its ring are both tied to VPW at the pixel floor, so
+the reset's pix junction sees at most 0.37 V of reverse bias and leaks under 0.8 fA at 85 C.
 
 ```
  pd0..pd9 (bench photodiodes)           pdref (shielded)
    |                                        |
  +-v-------------------+   +----------------v-+
- | pixel x10           |   | pixel (reference)|      core
- | reset NMOS to VRST  |   | same cell        |
+ | pixel x10           |   | pixel (reference)|      core (drawn)
+ | reset NMOS to VRST, |   | same cell        |
+ | body on VPW         |   |                  |
  | PMOS follower       |   |                  |
  | select NMOS to VSS  |   |                  |
  +--------+------------+   +--------+---------+
@@ -83,12 +86,20 @@ Unmet rows and every part not built yet are listed in `signoff/pending`, which C
 | feedback | spice/feedback.sp | colsig colref inn inp out vcm az azb gain gainb vss vdda |
 | level_shifter | spice/level_shifter.sp | in out outb vddd vdda vss |
 | core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
-| ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vcm ibias out vdda vddd vss |
+| ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss |
 | sequencer | rtl/sequencer.sv | clk rst_n enable gain10 frame_cycles[31:0], sel[9:0] rst_pix[9:0] sel_ref rst_ref az gain sample pixel[3:0] valid |
 
 The sizes come from gm/ID tables that `make sizing` sweeps from the kit's hv devices at the three
 corners (sizing/gmid.py, written to build/gmid/). `make levels` checks the reset headroom and the
 follower and column-source levels against them.
+
+## Layout
+
+The core (ten pixels, the reference pixel, a dummy pixel at each end and column_bias) is drawn by
+layout/core.py, which also makes the picture below. The amplifier and the level shifters stay
+schematic. doc/layout.rst gives the floor plan and the isolated well.
+
+![core layout, made by layout/core.py](layout/core.png)
 
 ## Interface levels
 
@@ -96,7 +107,8 @@ follower and column-source levels against them.
 |---|---|
 | VDDA | 3.0 to 3.6 V |
 | VDDD | 1.08 to 1.32 V |
-| VRST | 1.55 V, source impedance up to 1 kohm |
+| VRST | 1.55 V, source impedance up to 1 kohm, noise at most 50 uVrms from 1 kHz to 8 MHz, drift at most 0.1 mV over one frame |
+| VPW | 1.2 V within 20 mV, source impedance up to 10 kohm, never above the lowest pixel level (1.22 V) |
 | VCM | 1.5 V, source impedance up to 1 kohm |
 | IBIAS | 10 uA sunk by the chip's bias generator |
 | OUT | 1.5 V after autozero, falls with light. Full scale 1.0 V at 10x, 0.3 V at 1x |
@@ -108,19 +120,21 @@ first whole frame after RST_N and after every rise of enable.
 ## Running it
 
 The project needs `signoff` (the sign-off command installed on the design machine), ngspice with
-the XSPICE d_cosim code model and its Icarus interface, Icarus Verilog, Yosys, the IHP SG13G2 kit
-under PDK_ROOT, and Python 3 with numpy, matplotlib and pytest. `.ci/run` installs the Python
-packages and make and git, and stops if a tool or the kit is missing.
+the XSPICE d_cosim code model and its Icarus interface, Icarus Verilog, Yosys, Magic, Netgen and
+KLayout (which signoff runs for DRC, LVS and extraction), the IHP SG13G2 kit under PDK_ROOT, and
+Python 3 with numpy, matplotlib, pytest, gdstk and klayout. `.ci/run` installs the Python packages
+and make and git, and stops if a tool or the kit is missing.
 
 | Command | What it does |
 |---|---|
 | `make readout` | the whole channel with its sequencer at the typical corner: a flush frame, then ten pixels at 10x and at 1x, each read printed against its nominal value, and build/readout.png |
-| `make test` | unit tests of the measurement code, the pending list, and `signoff run` on every configuration |
+| `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on the drawn core, and `signoff run` on signoff/ductreadout.toml and signoff/core.toml |
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make layout` | layout/core.py draws the core into build/gds/core.gds and writes its picture layout/core.png |
 | `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets share one isolated well on vpw |
-| `make review` | longer readouts outside CI: frames of 500 cycles, and a dark pixel beside an overexposed one |
+| `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on the drawn core and fails on any violation |
+| `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
