@@ -72,7 +72,7 @@ review: rtl
 CROSSINGS := slow_cold_high fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 CROSSING_BENCHES := stability level_shifter dark gain
 
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
