@@ -65,7 +65,7 @@ typical corner, in the run named in the README's results table.
      - The logic bench checks the rst_ref low time before every clamp (700 ns through the level
        shifters in the d_cosim bench). offset_reference_dark reads a dark frame of 1000 cycles with
        1 nA on the reference, and the project's row of that name holds pixel 0 against the mean of
-       pixels 1 to 9 within 0.5 mV at every corner (-0.0014 mV at typical).
+       pixels 1 to 9 within 0.5 mV at every corner (-0.041 to -0.049 mV on the extracted core).
    * - 6
      - The kit's PSP model puts 1e-15 S between drain and source, which alone feeds 0.35 fA at the
        1.2 V floor, and the kit's hv NMOS has no GIDL.
@@ -73,7 +73,7 @@ typical corner, in the run named in the README's results table.
      - drift_mv_s is the physical leakage from the model's junction, gate and channel currents at
        1.2 V and at VRST, and drift_raw_mv_s prints the raw node current beside it.
      - dark at 85 C prints both, and drift_same_sign. With the isolated well the row is met on the
-       schematic and on the extracted core (1.848 mV/s at typical, extracted). The bench finds the
+       schematic and on the extracted core (1.832 to 1.886 mV/s, extracted). The bench finds the
        reset by its nets, so the figure is the model's own on either netlist.
    * - 7
      - The OTA's ripple is stored at the clamp and seen again at the sample, which multiplies it by
@@ -170,8 +170,8 @@ typical corner, in the run named in the README's results table.
      - minor
      - The lowest in-range pixel level is 1.22 V. The dark figure is the worst over 1.22 V and VRST
        and over VPW at 1.18 and 1.22 V.
-     - dark in CI at every corner on the extracted core, with the worst case printed
-       (drift_level_v 1.55, drift_vpw_v 1.18 at every corner run so far).
+     - dark in CI at every corner on the extracted core, with the worst case printed. It is the
+       pixel at VRST with VPW at 1.18 V at every corner (1.886 mV/s worst, slow).
    * - W5
      - The KLayout deck does not check NBL.d (2.2 um from nBuLay to an unrelated NWell).
      - minor
@@ -185,7 +185,7 @@ typical corner, in the run named in the README's results table.
      - serious
      - Pixel 9, held at VRST, keeps the column until pixel 0 is selected at t_select, and hands it
        over one cycle later, make before break.
-     - settle in CI at every corner (1498 ns at typical and 1505 ns at fast on the schematic).
+     - settle in CI at every corner (1456 to 1506 ns on the extracted core).
    * - R5
      - The noise and dark benches reached their operating points only through ngspice's transient
        fallback.

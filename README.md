@@ -40,39 +40,54 @@ the reset's pix junction sees at most 0.37 V of reverse bias and leaks under 0.8
 
 ## Results
 
-Every figure below is from the CI run `signoff run signoff/ductreadout.toml` (report in
-build/signoff/ductreadout/report.json), on the schematic: transistors with estimated wire loads and
-plate parasitics. The core is drawn (doc/layout.rst), but the channel's configuration still
-simulates its schematic, so no figure but core_area is from the layout, and none is from the
-model, which is not built yet. Limits are the specification's. The corners are typical (tt,
-3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C.
+Every figure below is from one CI run of ``.ci/run`` in a clean clone of commit a9a55df
+(`signoff run signoff/ductreadout.toml` and `signoff run signoff/core.toml`, reports in
+build/signoff/ductreadout/report.json and build/signoff/core/report.json). In the channel's
+configuration the core (pixels, reference pixel, dummies and column_bias) is simulated as
+extracted from its layout, and the amplifier and the level shifters are schematics with estimated
+wire loads and plate parasitics. That is the source "extracted core" below. signoff labels such
+rows "met on the schematic" because its configuration is of kind models. No figure is from the
+model, which is not built yet. Limits are the specification's. The corners are typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C.
 
-| Row | Limit | Figure (worst corner) | Source | Corners | Status |
-|---|---|---|---|---|---|
-| rejection (ripple.rejection_db) | at least 34 dB | 54.35 dB (fast) | schematic | tt, slow, fast | met; extracted core not drawn yet |
-| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 9.928 (fast) | schematic | tt, slow, fast | met |
-| read_noise (noise.read_noise_uv) | at most 300 uV | 155.5 uV (fast), estimate from .noise | schematic | tt, slow, fast | met |
-| dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 7.60 mV/s (slow) | schematic | tt, slow, fast at 85 C | unmet, pending |
-| settling (settle.settle_ns) | at most 2000 ns | 1495 ns (fast) | schematic | tt, slow, fast | met |
-| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | 0.2875 mV (pixel 7), 30 samples | schematic | tt | met |
-| power (power.power_mw) | at most 0.9 mW | 0.700 mW | schematic | tt | met |
-| function_typical (readout.pixels_ok) | at least 20 | 20 | schematic | tt | met |
-| function (readout.pixels_ok) | at least 20 | 20 | schematic | tt, slow, fast | met |
-| stability (stability.phase_margin_deg) | at least 60 deg | 75.94 deg (fast) | schematic | tt, slow, fast | met |
-| startup (startup.startup_us) | at most 10 us | 0.38 us (slow) | schematic | tt, slow, fast | met |
-| model (model.error_fs_pct) | at most 2% | none | model not built | none | pending |
-| logic_bench (logic.bench_failures) | 0 | 0 | RTL in Icarus | one run | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | one run | met |
-| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0 violations, slack at least 0 ns | none | flow not built | none | pending |
-| rejection_stretch (stretch) | at least 46 dB | 54.35 dB (fast) | schematic | tt, slow, fast | met |
-| dark_drift_stretch (stretch) | at most 0.5 mV/s | 7.60 mV/s (slow) | schematic | tt, slow, fast at 85 C | unmet |
-| follower_gain (reported) | none | 0.9909 to 0.9915 | schematic | tt, slow, fast | reported |
-| reset_ktc (reported) | none | 86.7 to 107.4 uV | schematic | tt, slow, fast | reported |
-| core_area (core.area_um2) | none | 6364.5 um2 | drawn core, `signoff run signoff/core.toml` | none | reported |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| rejection (ripple.rejection_db) | at least 34 dB | 55.74 dB | 56.24 dB | 54.98 dB | extracted core | met |
+| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 9.933 | 9.942 | 9.923 | extracted core | met |
+| read_noise (noise.read_noise_uv) | at most 300 uV | 154.8 uV | 137.2 uV | 171.7 uV | extracted core, estimate from .noise, VRST noise at its limit included | met |
+| dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 1.849 | 1.886 | 1.832 | extracted core, in both configurations | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1498 ns | 1456 ns | 1506 ns | extracted core | met |
+| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.261 mV (pixel 9), 30 samples | | | extracted core | met |
+| power (power.power_mw) | at most 0.9 mW | 0.693 mW | | | extracted core | met |
+| function_typical (readout.pixels_ok) | at least 20 | 20 | | | extracted core with the sequencer | met |
+| function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted core with the sequencer | met |
+| stability (stability.phase_margin_deg) | at least 60 deg | 78.85 deg | 81.31 deg | 76.22 deg | extracted core | met |
+| startup (startup.startup_us) | at most 10 us | 0.21 us | 0.405 us | 0.21 us | extracted core | met |
+| model (model.error_fs_pct) | at most 2% | none | | | model not built | pending |
+| logic_bench (logic.bench_failures) | 0 | 0 | | | RTL in Icarus, one run | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, one run | met |
+| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0 violations, slack at least 0 ns | none | | | flow not built | pending |
+| rejection_stretch (stretch) | at least 46 dB | 55.74 dB | 56.24 dB | 54.98 dB | extracted core | met |
+| dark_drift_stretch (stretch) | at most 0.5 mV/s | 1.849 | 1.886 | 1.832 | extracted core | unmet |
+| follower_gain (reported) | none | 0.9918 | 0.9920 | 0.9916 | extracted core | reported |
+| reset_ktc (reported) | none | 100.3 uV | 88.4 uV | 109.5 uV | extracted core | reported |
+| core_area (core.area_um2) | none | 6364.5 um2 | | | drawn core | reported |
 
-The worst read of the readout bench is 1.60% of full scale from its nominal value (pixel 9 at
-10x, fast corner), against the 10% that pixels_ok allows. The dark figure is the physical leakage
-into the pixel node, with the raw node current (drift_raw_mv_s) printed beside it.
+The project's own rows in signoff/ductreadout.toml, from the same run:
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| offset_reference_dark (offset_reference_dark.offset_p0_less_rest_mv) | within 0.5 mV of zero | -0.046 mV (tt), -0.041 mV (slow), -0.049 mV (fast) | extracted core | met |
+| rejection_mismatch (ripple.rejection_db, 10 mismatch samples at tt) | at least 34 dB in every sample | 55.13 to 56.62 dB | extracted core | met |
+
+signoff/core.toml passes DRC with no error and matches in LVS, and its last line is SIGNOFF PASS.
+Its planted faults are both caught in that run: fault_circuit (every reset's bulk on vss) fails
+dark_drift with 6.45 to 7.98 mV/s, and fault_layout (the middle substrate taps left out) makes
+the layout rule script report LU.b. The worst read of the readout bench is 1.28% of full scale from
+its nominal value (fast corner), against the 10% that pixels_ok allows. The dark figure is the
+physical leakage into the pixel node from the model's junction, gate and channel currents, with the
+raw node current (drift_raw_mv_s) printed beside it. The kit's hv NMOS models no GIDL. The
+crossings of the ranges are recorded in doc/crossings.rst.
 
 Unmet rows and every part not built yet are listed in `signoff/pending`, which CI prints.
 
