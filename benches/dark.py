@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Dark bench on whatever netlist signoff supplies: the core's schematic or its extraction."""
-
 import argparse
 import os
 import re

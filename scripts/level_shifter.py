@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, edges, settings, table  # noqa: E402
+from measure import MeasureError, edges, run_post, settings, table  # noqa: E402
 
 COLUMNS = ["time", "in", "out", "outb", "analog_current", "digital_current"]
 SETUP = ["vdda", "vddd", "high_from", "high_to", "low_from", "low_to"]
@@ -102,12 +101,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: level_shifter.py (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    try:
-        post(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post(post)
 
 
 if __name__ == "__main__":

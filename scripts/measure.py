@@ -333,17 +333,22 @@ POSTS = {"readout": post_readout, "gain": post_gain, "ripple": post_ripple, "noi
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in POSTS:
-        print(f"usage: measure.py {{{','.join(POSTS)}}} (reads $SIGNOFF_DIR)", file=sys.stderr)
-        return 2
+def run_post(post):
+    """Runs one post on $SIGNOFF_DIR: 0 when it printed its figures, 1 on a measurement error."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        POSTS[argv[1]](folder)
+        post(folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: measure.py {{{','.join(POSTS)}}} (reads $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    return run_post(POSTS[argv[1]])
 
 
 if __name__ == "__main__":
