@@ -96,8 +96,8 @@ def pixel_devices(text, pixel=PIXEL, top="core"):
 def deck(netlist, header, vpw_open=False):
     """The dark deck with the probed devices renamed for this netlist, and the schematic of any block it lacks."""
     text = netlist.read_text()
-    missing = [block for block in SCHEMATICS
-               if not re.search(rf"^\s*\.subckt\s+{block}\s", text, re.IGNORECASE | re.MULTILINE)]
+    defined = subcircuits(text)
+    missing = [block for block in SCHEMATICS if block not in defined]
     source = "\n".join([text] + [(ROOT / "spice" / f"{block}.sp").read_text() for block in missing])
     reset, follower, on_drain = pixel_devices(source)
     lines = DECK.read_text().split("\n")
@@ -150,12 +150,7 @@ def main(argv=None):
     for line in run.stdout.split("\n"):
         if line.startswith("vpw "):
             print(f"* {line}")
-    try:
-        measure.post_dark(folder)
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return measure.run_post(measure.post_dark)
 
 
 if __name__ == "__main__":
