@@ -166,3 +166,14 @@ The pix wire now runs only from the reset's source to the follower's gate, with 
 it, and a vss Metal2 shield lies between it and the sel line. Both couplings fell below 0.05 fF,
 and the rejection at typical is 55.74 dB on the extracted core, with 55.13 dB as the worst of the
 10 mismatch samples.
+
+Dark bench read the wrong junction on the extracted core
+--------------------------------------------------------
+
+The first dark run on the extracted core (``signoff sim signoff/core.toml dark --corner tt``) gave
+0.78 fA at the 1.22 V level with VPW at 1.18 V, where the schematic gives 0.17 fA. Magic writes the
+reset with pix on its drain pin, while the schematic has pix on the source pin, and the model
+reports its source and drain quantities after its own interchange. The bench picked the side by
+the interchange flag alone, so on the extracted netlist it took the vrst junction. benches/dark.py
+now reads which pin pix lies on and turns the flag for the drain pin, and the extracted figures
+match the schematic's within the node capacitance (1.849 against 1.839 mV/s at typical).
