@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl layout twopixel rules readout review crossings test unit signoff pending clean
+.PHONY: all sizing levels controls rtl layout twopixel rules readout parameters review crossings test unit signoff pending clean
 
 all: rtl sizing
 
@@ -51,6 +51,16 @@ readout: rtl
 	signoff sim $(CONFIG) readout --corner tt
 	SIGNOFF_DIR=$(READOUT_RUN) $(PYTHON) scripts/measure.py readout
 	$(PYTHON) scripts/plot_readout.py $(READOUT_RUN) build/readout.png
+
+# MODEL PARAMETERS
+# The model bench at each corner, one run at a time; its parameter files are kept in model/parameters
+# for the long records, which the transistor benches cannot reach.
+MODEL_CORNERS := tt slow fast
+
+parameters: rtl layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner > build/model.$$corner.txt || exit 1; \
+	  cp build/signoff/ductreadout.sim.model/spec/model/$$corner/parameters.json model/parameters/$$corner.json; done
 
 # REVIEW RUNS
 # Longer readouts for the design review, outside CI: frames of 500 cycles, and a dark pixel 5
