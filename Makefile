@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/ductreadout.toml
+comma := ,
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
@@ -53,14 +54,14 @@ readout: rtl
 	$(PYTHON) scripts/plot_readout.py $(READOUT_RUN) build/readout.png
 
 # MODEL PARAMETERS
-# The model bench at each corner, one run at a time; its parameter files are kept in model/parameters
-# for the long records, which the transistor benches cannot reach.
+# The model bench at each corner; its parameter files are kept in model/parameters for the long
+# records, which the transistor benches cannot reach.
 MODEL_CORNERS := tt slow fast
+MODEL_RUN := build/signoff/ductreadout.sim.model/spec/model
 
 parameters: rtl layout
-	for corner in $(MODEL_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner > build/model.$$corner.txt || exit 1; \
-	  cp build/signoff/ductreadout.sim.model/spec/model/$$corner/parameters.json model/parameters/$$corner.json; done
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 3 > build/model.txt
+	for corner in $(MODEL_CORNERS); do cp $(MODEL_RUN)/$$corner/parameters.json model/parameters/$$corner.json || exit 1; done
 
 # REVIEW RUNS
 # Longer readouts for the design review, outside CI: frames of 500 cycles, and a dark pixel 5
