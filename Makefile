@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl layout twopixel rules readout review crossings test unit signoff pending clean
+.PHONY: all sizing levels controls rtl flow layout twopixel rules readout review crossings test unit signoff pending clean
 
 all: rtl sizing
 
@@ -20,6 +20,11 @@ build/gmid/nmos.csv build/gmid/pmos.csv: sizing/gmid.py
 
 levels: build/gmid/nmos.csv
 	$(PYTHON) sizing/levels.py
+
+# FLOW
+# The sequencer through the kit's OpenROAD flow, into build/flow/
+flow:
+	$(PYTHON) flow/run.py
 
 # LAYOUT
 layout: build/gds/core.gds
