@@ -11,9 +11,9 @@ WORK = ROOT / "build" / "flow"
 
 
 def main():
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
-        sys.exit("error: FLOW_HOME does not point at OpenROAD-flow-scripts' flow folder")
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not (Path(flow_home) / "Makefile").is_file():
+        sys.exit(f"error: no OpenROAD-flow-scripts Makefile in {flow_home} (FLOW_HOME)")
 
     # A fresh work folder, so that no report of an older run is read
     shutil.rmtree(WORK, ignore_errors=True)

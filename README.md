@@ -136,7 +136,8 @@ first whole frame after RST_N and after every rise of enable.
 
 The project needs `signoff` (the sign-off command installed on the design machine), ngspice with
 the XSPICE d_cosim code model and its Icarus interface, Icarus Verilog, Yosys, Magic, Netgen and
-KLayout (which signoff runs for DRC, LVS and extraction), the IHP SG13G2 kit under PDK_ROOT, and
+KLayout (which signoff runs for DRC, LVS and extraction), OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME (for the sequencer's flow), the IHP SG13G2 kit under PDK_ROOT, and
 Python 3 with numpy, matplotlib, pytest, gdstk and klayout. `.ci/run` installs the Python packages
 and make and git, and stops if a tool or the kit is missing.
 
@@ -146,6 +147,7 @@ and make and git, and stops if a tool or the kit is missing.
 | `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on the drawn core, and `signoff run` on signoff/ductreadout.toml and signoff/core.toml |
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
+| `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast corners, outputs in build/flow/ |
 | `make layout` | layout/core.py draws the core into build/gds/core.gds and writes its picture layout/core.png |
 | `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets share one isolated well on vpw |
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on the drawn core and fails on any violation |
@@ -161,3 +163,4 @@ run ends with SIGNOFF OPEN.
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: the stability, level-shifter, dark and gain benches at the crossings of the ranges
 - doc/layout.rst: floor plan, isolated p-well and checks of the drawn core
+- doc/flow.rst: the sequencer's OpenROAD flow, its settings and its figures
