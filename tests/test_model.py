@@ -1,0 +1,364 @@
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+sys.path.insert(0, str(ROOT / "model"))
+import ductreadout  # noqa: E402
+
+# benches/model.py is loaded by its path, because the name model is also the folder of the model
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+import measure  # noqa: E402
+
+# Round values that keep every answer below easy to work by hand. The two gains, the follower
+# gain and the offsets are all unequal, so a swapped or dropped term moves every answer.
+PARAMETERS = dict(
+    corner="tt", temp_c=27.0, run="tests/test_model.py", source="values typed for the tests",
+    gain_10x=9.9, gain_1x=0.98,
+    follower_gain=0.9, follower_step_v=0.05, follower_curvature=0.0,
+    node_cap_f=400e-15, node_cap_slope_f_v=0.0,
+    offset_column_mv=[0.5, -0.4, 0.3, 0.2, 0.1, -0.1, -0.2, -0.3, 0.4, -0.5],
+    read_noise_uv=150.0, reset_ktc_uv=100.0,
+    dark_drift_mv_s=0.0, dark_drift_85c_mv_s=2.0,
+    ripple_gain_10x=0.02,
+)
+
+
+def write(tmp_path, **changes):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({**PARAMETERS, **changes}))
+    return path
+
+
+def channel(tmp_path, **changes):
+    return ductreadout.Channel(ductreadout.load(write(tmp_path, **changes), "tt"))
+
+
+# READS
+
+def test_zero_light_reads_the_offset(tmp_path):
+    model = channel(tmp_path)
+    assert model.read(1, 0.0, 23.2e-6) == pytest.approx(9.9 * -0.4e-3, rel=1e-9)
+    assert model.read(1, 0.0, 23.2e-6, setting=1) == pytest.approx(0.98 * -0.4e-3, rel=1e-9)
+
+
+def test_known_signal(tmp_path):
+    # 1 nA for 20 us on 400 fF is 50 mV at the node and 45 mV at the column, plus 0.5 mV of offset
+    model = channel(tmp_path)
+    assert model.read(0, 1e-9, 20e-6) == pytest.approx(9.9 * 45.5e-3, rel=1e-9)
+    assert model.read(0, 1e-9, 20e-6, setting=1) == pytest.approx(0.98 * 45.5e-3, rel=1e-9)
+
+
+def test_twice_the_current_gives_twice_the_signal(tmp_path):
+    model = channel(tmp_path)
+    offset = 9.9 * -0.5e-3
+    once = model.read(9, 1e-9, 20e-6) - offset
+    twice = model.read(9, 2e-9, 20e-6) - offset
+    assert twice == pytest.approx(2 * once, rel=1e-9)
+    assert once == pytest.approx(9.9 * 45e-3, rel=1e-9)
+
+
+def test_gains_differ_by_their_ratio(tmp_path):
+    model = channel(tmp_path)
+    ratio = model.read(2, 0.5e-9, 20e-6, setting=10) / model.read(2, 0.5e-9, 20e-6, setting=1)
+    assert ratio == pytest.approx(9.9 / 0.98, rel=1e-9)
+
+
+def test_reads_clip_at_full_scale(tmp_path):
+    model = channel(tmp_path)
+    assert model.read(0, 10e-9, 20e-6) == 1.0
+    assert model.read(0, 10e-9, 20e-6, setting=1) == 0.3
+    assert model.read(0, 10e-9, 20e-6, setting=1, clip=False) == pytest.approx(0.98 * 0.4505, rel=1e-9)
+
+
+def test_follower_curvature_bends_the_step(tmp_path):
+    # 0.1 V at the node, 0.05 V past the step where the follower gain was taken
+    model = channel(tmp_path, follower_curvature=-0.1)
+    assert model.read(0, 2e-9, 20e-6) == pytest.approx(9.9 * (0.9 * 0.995 * 0.1 + 0.5e-3), rel=1e-9)
+
+
+def test_node_capacitance_slope(tmp_path):
+    # 400 fF x 0.1 V + 100 fF/V x (0.1 V)^2 / 2 = 40.5 fC
+    model = channel(tmp_path, node_cap_slope_f_v=100e-15)
+    assert model.read(0, 1e-9, 40.5e-6) == pytest.approx(9.9 * (0.09 + 0.5e-3), rel=1e-9)
+
+
+def test_frame_reads_every_pixel_over_the_window(tmp_path):
+    model = channel(tmp_path)
+    currents = [k * 0.1e-9 for k in range(10)]
+    expected = [9.9 * (0.9 * current * 23.2e-6 / 400e-15 + offset * 1e-3)
+                for current, offset in zip(currents, PARAMETERS["offset_column_mv"])]
+    assert model.read_frame(currents, 250) == pytest.approx(expected, rel=1e-9)
+
+
+def test_an_unknown_gain_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        channel(tmp_path).read(0, 1e-9, 20e-6, setting=5)
+
+
+@pytest.mark.xfail(strict=True, reason="read() indexes the offsets directly, so pixel -1 reads pixel 9 and "
+                                       "pixel 10 raises IndexError instead of ModelError")
+@pytest.mark.parametrize("pixel", [-1, 10])
+def test_a_pixel_outside_the_column_fails(tmp_path, pixel):
+    with pytest.raises(ductreadout.ModelError):
+        channel(tmp_path).read(pixel, 1e-9, 20e-6)
+
+
+# DARK DRIFT
+
+def test_dark_drift_at_85c(tmp_path):
+    # 2 mV/s for 1 s is 2 mV at the node and 1.8 mV at the column
+    model = channel(tmp_path)
+    assert model.read(0, 0.0, 1.0, temp_c=85) == pytest.approx(9.9 * 2.3e-3, rel=1e-9)
+    assert model.read(0, 0.0, 1.0, temp_c=27) == pytest.approx(9.9 * 0.5e-3, rel=1e-9)
+
+
+def test_dark_drift_adds_to_the_light(tmp_path):
+    model = channel(tmp_path, dark_drift_mv_s=1000.0)
+    assert model.read(0, 1e-9, 20e-6) == pytest.approx(9.9 * (0.9 * 50.02e-3 + 0.5e-3), rel=1e-9)
+
+
+def test_dark_drift_only_where_it_was_simulated(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        channel(tmp_path).dark_drift(50)
+
+
+# NOISE AND SUPPLY
+
+def test_noise_adds_read_noise_and_one_reset(tmp_path):
+    model = channel(tmp_path)
+    column = math.hypot(150e-6, 0.9 * 100e-6)
+    assert model.noise(10) == pytest.approx(9.9 * column, rel=1e-9)
+    assert model.noise(1) == pytest.approx(0.98 * column, rel=1e-9)
+
+
+def test_supply_error(tmp_path):
+    model = channel(tmp_path)
+    assert model.supply_error(0.02, 10) == pytest.approx(0.4e-3, rel=1e-9)
+    with pytest.raises(ductreadout.ModelError):
+        model.supply_error(0.02, 5)
+
+
+# PARAMETER FILES
+
+def test_saved_parameters_load_back(tmp_path):
+    parameters = ductreadout.load(write(tmp_path), "tt")
+    again = tmp_path / "again.json"
+    ductreadout.save(parameters, again)
+    assert ductreadout.load(again, "tt") == parameters
+
+
+def test_another_corner_is_refused(tmp_path):
+    path = write(tmp_path)
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(path, "slow")
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(tmp_path / "nothing.json", "tt")
+
+
+def test_bad_json_fails():
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(CASES / "garbled.json", "tt")
+
+
+def test_a_missing_field_fails(tmp_path):
+    data = dict(PARAMETERS)
+    del data["gain_1x"]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(path, "tt")
+
+
+def test_an_unknown_field_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(write(tmp_path, gain_100x=99.0), "tt")
+
+
+@pytest.mark.parametrize("value", ["9.9", None, True, float("nan"), float("inf")])
+def test_a_gain_that_is_not_a_finite_number_fails(tmp_path, value):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(write(tmp_path, gain_10x=value), "tt")
+
+
+def test_a_negative_capacitance_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(write(tmp_path, node_cap_f=-400e-15), "tt")
+
+
+@pytest.mark.parametrize("offsets", [[0.1] * 9, [0.1] * 9 + ["0.1"]])
+def test_offsets_of_every_pixel_are_needed(tmp_path, offsets):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(write(tmp_path, offset_column_mv=offsets), "tt")
+
+
+@pytest.mark.xfail(strict=True, reason="Parameters.check() tests offset_column_mv for numbers but not for "
+                                       "finite ones, so a NaN offset (which json reads) is accepted")
+def test_a_non_finite_offset_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.load(write(tmp_path, offset_column_mv=[0.1] * 9 + [float("nan")]), "tt")
+
+
+# INTEGRATION WINDOW
+
+def test_window_of_a_250_cycle_frame():
+    # 250 cycles less the 18 from RESET_OFF to CLAMP, at 100 ns
+    assert ductreadout.window(250) == pytest.approx(23.2e-6, rel=1e-12)
+
+
+def test_window_follows_the_slot_events():
+    # CLAMP 5 and RESET_OFF 20 leave 15 cycles out of the frame
+    assert ductreadout.window(300, CASES / "sequencer_moved.sv") == pytest.approx(28.5e-6, rel=1e-12)
+
+
+def test_a_frame_shorter_than_ten_slots_fails():
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.window(249)
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.window(299, CASES / "sequencer_moved.sv")
+
+
+def test_a_garbled_sequencer_fails():
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.window(250, CASES / "sequencer_garbled.sv")
+
+
+def test_a_missing_sequencer_fails(tmp_path):
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.window(250, tmp_path / "sequencer.sv")
+
+
+# RAMP FIT
+
+def ramp_table(path, current, cap=410e-15, cap_slope=20e-15, follower=0.99, curvature=-0.02, step=10e-9):
+    """gain.txt with pixel 0 ramping from the first point of the fit window, at 4.2 us."""
+    start = 4.2e-6
+    time = np.concatenate([[0.0, 1e-6, 2e-6, 3e-6, 4e-6], np.arange(start, 11.1e-6, step), [11.5e-6, 12e-6]])
+    charge = current * np.clip(time - start, 0, None)
+    if cap_slope:
+        swing = (np.sqrt(cap ** 2 + 2 * cap_slope * charge) - cap) / cap_slope
+    else:
+        swing = charge / cap
+    swing[-2:] = 0.0
+    pixel = 2.2 - swing
+    column = 1.5 - follower * swing * (1 + curvature * swing)
+    flat = np.full_like(time, 1.65)
+    rows = np.column_stack([time, flat, flat, pixel, column, flat, np.full_like(time, 3.3)])
+    lines = ["time out vcm pixel column reference supply"] + [" ".join(f"{v:.12e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ramp_fit_known_node_and_follower(tmp_path):
+    path = ramp_table(tmp_path / "gain.txt", 16e-9)
+    found = bench.ramp_fit(path, 16e-9)
+    assert found["node_cap_f"] == pytest.approx(410e-15, rel=1e-6)
+    assert found["node_cap_slope_f_v"] == pytest.approx(20e-15, rel=1e-3)
+    assert found["follower_curvature"] == pytest.approx(-0.02, rel=1e-4)
+    assert 0.26 < found["ramp_swing_v"] < 0.28
+
+
+def test_ramp_fit_scales_with_the_current(tmp_path):
+    path = ramp_table(tmp_path / "gain.txt", 16e-9, cap_slope=0.0, curvature=0.0)
+    assert bench.ramp_fit(path, 32e-9)["node_cap_f"] == pytest.approx(820e-15, rel=1e-6)
+
+
+def test_a_small_ramp_fails(tmp_path):
+    # 1 nA moves 410 fF by 17 mV over the window
+    path = ramp_table(tmp_path / "gain.txt", 1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.ramp_fit(path, 1e-9)
+
+
+def test_a_sparse_ramp_fails(tmp_path):
+    path = ramp_table(tmp_path / "gain.txt", 16e-9, step=0.5e-6)
+    with pytest.raises(bench.BenchError):
+        bench.ramp_fit(path, 16e-9)
+
+
+def test_a_missing_ramp_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.ramp_fit(tmp_path / "gain.txt", 16e-9)
+
+
+# COMPARISON
+
+def test_compare_picks_the_larger_error_either_way():
+    transistor = {0: 0.5, 1: 0.2}
+    errors, worst = bench.compare({0: 0.503, 1: 0.195}, transistor)
+    assert worst == 1
+    assert errors[worst] == pytest.approx(-0.005, rel=1e-9)
+    errors, worst = bench.compare({0: 0.497, 1: 0.205}, transistor)
+    assert worst == 1
+    assert errors[worst] == pytest.approx(0.005, rel=1e-9)
+
+
+def test_compare_picks_the_larger_error_in_the_first_pixel():
+    errors, worst = bench.compare({0: 0.505, 1: 0.197}, {0: 0.5, 1: 0.2})
+    assert worst == 0
+    assert errors[0] == pytest.approx(0.005, rel=1e-9)
+
+
+def test_compare_at_1x_is_a_share_of_0_3_v():
+    errors, worst = bench.compare({0: 0.103}, {0: 0.1}, setting=1)
+    assert errors[worst] == pytest.approx(0.01, rel=1e-9)
+
+
+@pytest.mark.parametrize("model_reads", [{0: 0.5}, {0: 0.5, 1: 0.2, 2: 0.1}, {}])
+def test_compare_fails_on_other_pixels(model_reads):
+    with pytest.raises(bench.BenchError):
+        bench.compare(model_reads, {0: 0.5, 1: 0.2} if model_reads else {})
+
+
+# DECKS AND FIGURES
+
+def test_deck_replaces_a_param(tmp_path):
+    text = bench.deck("gain.sp", tmp_path / "cells.spice", tmp_path / "header.spice", {"iph0": "16n"})
+    assert ".param iph0=16n" in text.split("\n")
+    assert text.split("\n")[1] == f".include {tmp_path / 'header.spice'}"
+
+
+def test_deck_with_a_missing_param_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.deck("gain.sp", tmp_path / "cells.spice", tmp_path / "header.spice", {"iph99": "1n"})
+
+
+def printing(*lines):
+    def post(folder):
+        print("\n".join(lines))
+    return post
+
+
+def test_figures_reads_a_post():
+    assert bench.figures(printing("gain_10x = 9.9327", "follower_gain = 0.9918"), None) == \
+        {"gain_10x": 9.9327, "follower_gain": 0.9918}
+
+
+def test_figures_with_a_garbled_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.figures(printing("gain_10x = 9.9327", "gain at 1x: 0.9967"), None)
+
+
+@pytest.mark.xfail(strict=True, reason="figures() takes any word after '=' and passes it to float(), so 'abc' "
+                                       "raises ValueError, which main() does not catch")
+def test_figures_with_a_word_for_a_number_fails():
+    with pytest.raises(bench.BenchError):
+        bench.figures(printing("gain_10x = abc"), None)
+
+
+@pytest.mark.xfail(strict=True, reason="figures() reads 'nan' as a number, so a post that measured nothing "
+                                       "gives a figure instead of failing")
+def test_figures_with_nan_fails():
+    with pytest.raises(bench.BenchError):
+        bench.figures(printing("gain_10x = nan"), None)
