@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl layout twopixel rules readout parameters review crossings test unit signoff pending clean
+.PHONY: all sizing levels controls rtl layout twopixel rules readout parameters review crossings linearity integration test unit signoff pending clean
 
 all: rtl sizing
 
@@ -93,6 +93,17 @@ crossings: layout
 	awk '/^cpu_seconds/ {total += $$3 + $$4} END {printf "cpu_seconds = %.1f\n", total}' build/crossings/*.cpu \
 	  | tee build/crossings/cpu.txt; \
 	exit $$status
+
+# LONG RECORDS
+# From the model and the committed parameter file of one corner, outside CI, in seconds.
+# The figures doc/linearity.png and doc/integration.png are committed with their scripts.
+RECORD_CORNER ?= tt
+
+linearity:
+	$(PYTHON) scripts/linearity.py --corner $(RECORD_CORNER)
+
+integration:
+	$(PYTHON) scripts/integration.py --corner $(RECORD_CORNER)
 
 # CHECKS
 unit:
