@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -93,7 +94,19 @@ def pixel_devices(text, pixel=PIXEL, top="core"):
 
 # DECK
 
-def deck(netlist, header, vpw_open=False):
+def levels(text):
+    """Held levels in V from a list such as 1.20,1.25,1.30."""
+    words = text.split(",")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"levels take numbers in V separated by commas, not '{text}'") from None
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"held levels must be positive and finite: '{text}'")
+    return values
+
+
+def deck(netlist, header, vpw_open=False, held=None):
     """The dark deck with the probed devices renamed for this netlist, and the schematic of any block it lacks."""
     text = netlist.read_text()
     defined = subcircuits(text)
@@ -101,7 +114,7 @@ def deck(netlist, header, vpw_open=False):
     source = "\n".join([text] + [(ROOT / "spice" / f"{block}.sp").read_text() for block in missing])
     reset, follower, on_drain = pixel_devices(source)
     lines = DECK.read_text().split("\n")
-    body = []
+    body, swept = [], False
     for line in lines[1:]:
         words = line.split()
         if words[:1] == [".include"]:
@@ -112,12 +125,17 @@ def deck(netlist, header, vpw_open=False):
             line = "set orientation = -1"
         if vpw_open and words[:1] == ["rvpw"]:
             line = "* VPW left open"
+        if held and words[:2] == ["foreach", "level"]:
+            line = line[:line.index("foreach")] + "foreach level " + " ".join(f"{value:g}" for value in held)
+            swept = True
         if FOLLOWER in line:
             name, _, value = line.partition("=")
             line = name + "= " + " + ".join(f"({value.strip().replace(FOLLOWER, finger)})" for finger in follower)
         body.append(line.replace(RESET, reset))
     if on_drain and "set orientation = -1" not in body:
         raise BenchError(f"{DECK.name} has no line 'set orientation = 1' to turn for pix on the drain pin")
+    if held and not swept:
+        raise BenchError(f"{DECK.name} has no line 'foreach level' to take the held levels")
     head = [lines[0], f".include {header}", f".include {netlist}"]
     head += [f".include {ROOT / 'spice' / (block + '.sp')}" for block in missing]
     return "\n".join(head + body) + "\n", reset, follower
@@ -126,6 +144,7 @@ def deck(netlist, header, vpw_open=False):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--vpw-open", action="store_true", help="leave VPW unconnected")
+    parser.add_argument("--levels", help="held levels in V, such as 1.20,1.25,1.30, in place of the deck's two")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -135,7 +154,8 @@ def main(argv=None):
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        text, reset, follower = deck(netlist, header, args.vpw_open)
+        held = levels(args.levels) if args.levels is not None else None
+        text, reset, follower = deck(netlist, header, args.vpw_open, held)
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -98,3 +98,38 @@ def test_deck_keeps_the_orientation_with_pix_on_the_source(tmp_path):
     text, _, _ = dark.deck(netlist, tmp_path / "header.spice")
     assert "set orientation = 1" in text.split("\n")
     assert "set orientation = -1" not in text
+
+
+# LEVEL SWEEP
+
+def test_levels_are_read_in_order():
+    assert dark.levels("1.20,1.25,1.6") == [1.2, 1.25, 1.6]
+    assert dark.levels("1.55,1.22") == [1.55, 1.22]
+
+
+@pytest.mark.parametrize("text", ["", "1.2,,1.3", "1.2;1.3", "1.2,abc", "1.2,-0.1", "1.2,nan", "0"])
+def test_garbled_levels_fail(text):
+    with pytest.raises(dark.BenchError):
+        dark.levels(text)
+
+
+def test_deck_takes_the_swept_levels_in_place_of_its_two(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted.spice").read_text())
+    plain, _, _ = dark.deck(netlist, tmp_path / "header.spice")
+    swept, _, _ = dark.deck(netlist, tmp_path / "header.spice", held=[1.2, 1.25, 1.6])
+    loops = [line.strip() for line in swept.split("\n") if line.strip().startswith("foreach level")]
+    assert loops == ["foreach level 1.2 1.25 1.6"]
+    assert "foreach level 1.22 1.55" in plain
+    assert "foreach well 1.18 1.22" in swept
+    assert swept.replace("foreach level 1.2 1.25 1.6", "foreach level 1.22 1.55") == plain
+
+
+def test_deck_without_a_level_loop_refuses_a_sweep(tmp_path, monkeypatch):
+    template = tmp_path / "dark.sp"
+    template.write_text(dark.DECK.read_text().replace("foreach level 1.22 1.55", "foreach level_list 1.22 1.55"))
+    monkeypatch.setattr(dark, "DECK", template)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted.spice").read_text())
+    with pytest.raises(dark.BenchError):
+        dark.deck(netlist, tmp_path / "header.spice", held=[1.2, 1.3])

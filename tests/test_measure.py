@@ -141,6 +141,17 @@ def test_dark_post_reads_a_case(capsys, monkeypatch):
     assert "drift_same_sign = 1" in printed
 
 
+def test_dark_post_reads_a_sweep_of_levels(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "dark_sweep"))
+    assert measure.main(["measure.py", "dark"]) == 0
+    printed = capsys.readouterr().out
+    # 0.82 fA on 410 fF at 1.4 V with the well at 1.18 V is the worst, 2 mV/s; 1.2 V leaks into the node
+    assert "drift_mv_s = 2\n" in printed
+    assert "drift_level_v = 1.4\n" in printed
+    assert "drift_vpw_v = 1.18\n" in printed
+    assert "drift_same_sign = 0" in printed
+
+
 @pytest.mark.parametrize("case", ["dark_missing", "dark_garbled", "dark_no_header"])
 def test_dark_post_fails_on_bad_input(case, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
