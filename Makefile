@@ -3,7 +3,8 @@ CONFIG := signoff/ductreadout.toml
 SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
-.PHONY: all sizing levels controls rtl layout twopixel rules readout parameters review crossings test unit signoff pending clean
+.PHONY: all sizing levels controls rtl layout twopixel rules readout parameters review crossings curves transfer dark-sweep \
+	test unit signoff pending clean
 
 all: rtl sizing
 
@@ -93,6 +94,24 @@ crossings: layout
 	awk '/^cpu_seconds/ {total += $$3 + $$4} END {printf "cpu_seconds = %.1f\n", total}' build/crossings/*.cpu \
 	  | tee build/crossings/cpu.txt; \
 	exit $$status
+
+# DATASHEET CURVES
+# Each curve is drawn from a run made here and is committed with its script. The transfer curve
+# needs the model's parameters of the typical corner, so it stops before the 7-minute readout
+# when they are missing.
+MODEL_PARAMETERS ?= model/parameters/tt.json
+DARK_SWEEP_RUN := build/signoff/extracted.sim.dark_sweep/spec/dark_sweep/tt_temp_85.0
+
+curves: transfer dark-sweep
+
+transfer: rtl layout
+	@test -f $(MODEL_PARAMETERS) || { echo "error: $(MODEL_PARAMETERS) is missing (make parameters)"; exit 1; }
+	signoff sim $(CONFIG) readout --corner tt
+	$(PYTHON) scripts/plot_transfer.py $(READOUT_RUN) doc/transfer.png --parameters $(MODEL_PARAMETERS)
+
+dark-sweep: layout
+	signoff sim review/extracted.toml dark_sweep --corner tt --at temp=85
+	$(PYTHON) scripts/plot_dark.py $(DARK_SWEEP_RUN) doc/dark_sweep.png
 
 # CHECKS
 unit:
