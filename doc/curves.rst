@@ -1,0 +1,309 @@
+Datasheet curves
+================
+
+The channel integrates each pixel's photocurrent on its 410 fF photodiode and reads the drop of
+the node through the source follower and the capacitive-feedback amplifier at 10x or 1x. The
+curves below are drawn from runs of this project at the typical corner. ``make curves`` makes both
+pictures, one simulation at a time, and each script prints the run folder that it read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Picture
+     - Make target
+     - Command run
+     - Corner
+     - Source
+   * - doc/transfer.png
+     - ``make transfer``
+     - ``signoff sim signoff/ductreadout.toml readout --corner tt``
+     - tt, 3.3 V, 27 C
+     - extracted core with the amplifier, feedback and level shifters as schematic, and the model
+   * - doc/dark_sweep.png
+     - ``make dark-sweep``
+     - ``signoff sim review/extracted.toml dark_sweep --corner tt --at temp=85``
+     - tt, 3.3 V, 85 C
+     - extracted core
+
+Output against photocurrent
+---------------------------
+
+The readout bench runs the whole channel with its sequencer in d_cosim: a flush frame, a 10x frame
+and a 1x frame of 250 cycles, with pixel k lit by 0.17 k nA. The integration window is 23.2 us.
+scripts/plot_transfer.py takes VCM less OUT at each sample from the run and sets the model's read
+of the same pixel, current and window beside it. The markers are the transistor reads and the
+lines are the model.
+
+The model's parameters come from the model bench at tt (``signoff sim signoff/ductreadout.toml
+model --corner tt``), which simulates the blocks on the extracted core. ``make transfer`` reads
+them from model/parameters/tt.json and stops before the readout when that file is missing. The
+picture and the table below were made before that file was committed, with ``MODEL_PARAMETERS``
+set to a parameter file written by the same bench, so ``make transfer`` must be run again once
+``make parameters`` has written it.
+
+The difference is the model's read less the transistors', in percent of full scale (1 V at 10x,
+0.3 V at 1x).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Iph (nA)
+     - 10x transistors (mV)
+     - 10x model (mV)
+     - 10x difference (% FS)
+     - 1x transistors (mV)
+     - 1x model (mV)
+     - 1x difference (% FS)
+   * - 0
+     - 0
+     - -2.561
+     - -2.564
+     - 0.000
+     - -0.220
+     - -0.257
+     - -0.013
+   * - 1
+     - 0.17
+     - 95.902
+     - 95.561
+     - -0.034
+     - 9.647
+     - 9.589
+     - -0.019
+   * - 2
+     - 0.34
+     - 190.438
+     - 189.712
+     - -0.073
+     - 19.121
+     - 19.037
+     - -0.028
+   * - 3
+     - 0.51
+     - 284.964
+     - 283.835
+     - -0.113
+     - 28.596
+     - 28.481
+     - -0.038
+   * - 4
+     - 0.68
+     - 379.497
+     - 377.931
+     - -0.157
+     - 38.070
+     - 37.924
+     - -0.049
+   * - 5
+     - 0.85
+     - 474.022
+     - 471.998
+     - -0.202
+     - 47.545
+     - 47.363
+     - -0.061
+   * - 6
+     - 1.02
+     - 568.566
+     - 566.037
+     - -0.253
+     - 57.018
+     - 56.799
+     - -0.073
+   * - 7
+     - 1.19
+     - 663.080
+     - 660.048
+     - -0.303
+     - 66.493
+     - 66.233
+     - -0.087
+   * - 8
+     - 1.36
+     - 757.597
+     - 754.032
+     - -0.357
+     - 75.968
+     - 75.664
+     - -0.101
+   * - 9
+     - 1.53
+     - 856.020
+     - 851.940
+     - -0.408
+     - 85.839
+     - 85.488
+     - -0.117
+
+The output is linear in photocurrent at both gains. The model reads low by a share that grows with
+the signal, to 0.41% of full scale at 10x and 0.12% at 1x for pixel 9. The specification asks for
+2% at 10x.
+
+Dark leakage against pixel level
+--------------------------------
+
+The dark bench holds pixel 3's node with a voltage source while its reset gate sits at 0 V and the
+pixel is not selected, and reads the node current from operating points at 85 C. The CI bench
+holds two levels (1.22 V and 1.55 V). The review bench dark_sweep holds nine, from 1.20 V to
+1.60 V in steps of 50 mV, each with VPW at 1.18 V and 1.22 V. scripts/plot_dark.py plots the
+leakage and the drift against the level.
+
+- Physical leakage is the reset transistor's current at its pix terminal plus the follower's gate
+  current, taken from the device model's outputs.
+- Raw leakage is the current of the holding source. It also counts the fixed 1e-15 S that the MOS
+  model places between drain and source, which is no physical leakage (about -0.35 fA at 1.20 V,
+  where the node is 0.35 V below VRST).
+- Drift is the physical leakage over the node capacitance from a 1 kHz AC run (about 422 fF).
+  Current out of the node counts positive, so a positive drift lowers the node as light does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (V)
+     - VPW (V)
+     - Physical (fA)
+     - Raw (fA)
+     - Node (fF)
+     - Drift (mV/s)
+     - Raw drift (mV/s)
+   * - 1.20
+     - 1.18
+     - 0.098
+     - -0.252
+     - 422.6
+     - 0.232
+     - -0.597
+   * - 1.25
+     - 1.18
+     - 0.251
+     - -0.051
+     - 422.5
+     - 0.594
+     - -0.121
+   * - 1.30
+     - 1.18
+     - 0.357
+     - 0.101
+     - 422.4
+     - 0.846
+     - 0.240
+   * - 1.35
+     - 1.18
+     - 0.450
+     - 0.240
+     - 422.3
+     - 1.066
+     - 0.569
+   * - 1.40
+     - 1.18
+     - 0.537
+     - 0.393
+     - 422.2
+     - 1.273
+     - 0.931
+   * - 1.45
+     - 1.18
+     - 0.620
+     - 0.525
+     - 422.0
+     - 1.470
+     - 1.243
+   * - 1.50
+     - 1.18
+     - 0.701
+     - 0.643
+     - 421.8
+     - 1.661
+     - 1.524
+   * - 1.55
+     - 1.18
+     - 0.779
+     - 0.761
+     - 421.4
+     - 1.849
+     - 1.805
+   * - 1.60
+     - 1.18
+     - 0.857
+     - 0.886
+     - 421.0
+     - 2.035
+     - 2.104
+   * - 1.20
+     - 1.22
+     - -0.145
+     - -0.488
+     - 422.6
+     - -0.343
+     - -1.156
+   * - 1.25
+     - 1.22
+     - 0.136
+     - -0.169
+     - 422.5
+     - 0.323
+     - -0.400
+   * - 1.30
+     - 1.22
+     - 0.274
+     - 0.018
+     - 422.4
+     - 0.649
+     - 0.043
+   * - 1.35
+     - 1.22
+     - 0.377
+     - 0.157
+     - 422.3
+     - 0.892
+     - 0.372
+   * - 1.40
+     - 1.22
+     - 0.468
+     - 0.324
+     - 422.2
+     - 1.109
+     - 0.766
+   * - 1.45
+     - 1.22
+     - 0.554
+     - 0.448
+     - 422.0
+     - 1.313
+     - 1.063
+   * - 1.50
+     - 1.22
+     - 0.637
+     - 0.587
+     - 421.8
+     - 1.509
+     - 1.392
+   * - 1.55
+     - 1.22
+     - 0.717
+     - 0.705
+     - 421.4
+     - 1.700
+     - 1.673
+   * - 1.60
+     - 1.22
+     - 0.795
+     - 0.830
+     - 421.0
+     - 1.888
+     - 1.972
+
+The leakage is the reverse current of the reset's pix junction to the isolated well, and it grows
+steadily with the level. Over the node's working range, from 1.2 V up to VRST (1.55 V), the
+worst drift is 1.849 mV/s at 1.55 V with VPW at 1.18 V, the figure of the CI dark bench, against
+the specification's 2 mV/s. At 1.20 V with VPW at 1.22 V the junction is forward biased by 20 mV
+and the current flows into the node.
+
+Note that the 1.60 V points lie above VRST, which the node never reaches in operation. They give
+2.035 mV/s with VPW at 1.18 V, so the bench's printed drift_mv_s of the sweep (the worst over all
+nine levels) is not the CI row's figure.
+
+The sweep runs in review/extracted.toml, which lists the core with its layout. It is kept out of
+review/review.toml because listing the core there would turn the schematic core of the review
+readouts into the extracted one.

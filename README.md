@@ -151,6 +151,7 @@ and make and git, and stops if a tool or the kit is missing.
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on the drawn core and fails on any violation |
 | `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
+| `make curves` | the datasheet curves in doc/: output against photocurrent at both gains with the model (`make transfer`, needs model/parameters/tt.json), and dark leakage against pixel level at 85 C on the extracted core (`make dark-sweep`) |
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends with SIGNOFF OPEN.
@@ -161,3 +162,4 @@ run ends with SIGNOFF OPEN.
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: the stability, level-shifter, dark and gain benches at the crossings of the ranges
 - doc/layout.rst: floor plan, isolated p-well and checks of the drawn core
+- doc/curves.rst: the datasheet curves, with the runs that made them
