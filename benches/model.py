@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import contextlib
 import io
+import math
 import os
 import re
 import subprocess
@@ -89,9 +90,15 @@ def figures(post, folder):
     found = {}
     for line in printed.getvalue().splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not match:
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             raise BenchError(f"unreadable line from {post.__name__}: '{line}'")
-        found[match.group(1)] = float(match.group(2))
+        found[match.group(1)] = value
+    if not found:
+        raise BenchError(f"{post.__name__} printed no figures")
     return found
 
 
@@ -221,6 +228,9 @@ def main():
         errors, worst = compare(modelled, reads)
     except (BenchError, ductreadout.ModelError, measure.MeasureError, dark.BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except KeyError as missing:
+        print(f"error: a block run printed no figure {missing}", file=sys.stderr)
         return 1
 
     for name, value in found.items():

@@ -54,8 +54,9 @@ class Parameters:
     gain_1x: float
     follower_gain: float          # column over pixel step, gain circuit
     follower_step_v: float        # pixel step at which follower_gain was taken
-    follower_curvature: float     # 1/V, relative change of the follower gain with node swing, ramp run
-    node_cap_f: float             # known charge over node swing at zero swing, ramp run
+    follower_curvature: float     # 1/V, relative change of the follower gain with node swing, ramp run,
+                                  # applied about follower_step_v
+    node_cap_f: float             # known charge over node swing, ramp run from 1 us after the release
     node_cap_slope_f_v: float     # change of node capacitance with swing
     offset_column_mv: list        # zero-light read of each pixel over gain_10x, less its dark drift
     read_noise_uv: float          # column-referred, .noise estimate
@@ -70,8 +71,10 @@ class Parameters:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise ModelError(f"parameter {name} is not a finite number: {value!r}")
-        if len(self.offset_column_mv) != PIXELS or not all(isinstance(v, (int, float)) for v in self.offset_column_mv):
-            raise ModelError(f"offset_column_mv needs {PIXELS} numbers")
+        offsets = self.offset_column_mv
+        if not isinstance(offsets, list) or len(offsets) != PIXELS or not all(
+                isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in offsets):
+            raise ModelError(f"offset_column_mv needs {PIXELS} finite numbers")
         for name in ("gain_10x", "gain_1x", "follower_gain", "node_cap_f"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive")
@@ -134,6 +137,8 @@ class Channel:
     def read(self, pixel, current, integration, setting=10, temp_c=None, clip=True):
         """VCM less OUT at the sample: gain x follower x (Iph T + leakage T) / Cnode, plus the pixel's offset."""
         gain = self.gain(setting)
+        if not isinstance(pixel, int) or not 0 <= pixel < PIXELS:
+            raise ModelError(f"the column has pixels 0 to {PIXELS - 1}, not {pixel}")
         charge = current * integration + self.dark_drift(temp_c) * integration * self.p.node_cap_f
         value = gain * (self.column_step(self.node_swing(charge)) + self.p.offset_column_mv[pixel] * 1e-3)
         if clip:

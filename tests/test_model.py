@@ -104,8 +104,6 @@ def test_an_unknown_gain_fails(tmp_path):
         channel(tmp_path).read(0, 1e-9, 20e-6, setting=5)
 
 
-@pytest.mark.xfail(strict=True, reason="read() indexes the offsets directly, so pixel -1 reads pixel 9 and "
-                                       "pixel 10 raises IndexError instead of ModelError")
 @pytest.mark.parametrize("pixel", [-1, 10])
 def test_a_pixel_outside_the_column_fails(tmp_path, pixel):
     with pytest.raises(ductreadout.ModelError):
@@ -203,8 +201,6 @@ def test_offsets_of_every_pixel_are_needed(tmp_path, offsets):
         ductreadout.load(write(tmp_path, offset_column_mv=offsets), "tt")
 
 
-@pytest.mark.xfail(strict=True, reason="Parameters.check() tests offset_column_mv for numbers but not for "
-                                       "finite ones, so a NaN offset (which json reads) is accepted")
 def test_a_non_finite_offset_fails(tmp_path):
     with pytest.raises(ductreadout.ModelError):
         ductreadout.load(write(tmp_path, offset_column_mv=[0.1] * 9 + [float("nan")]), "tt")
@@ -350,15 +346,11 @@ def test_figures_with_a_garbled_line_fails():
         bench.figures(printing("gain_10x = 9.9327", "gain at 1x: 0.9967"), None)
 
 
-@pytest.mark.xfail(strict=True, reason="figures() takes any word after '=' and passes it to float(), so 'abc' "
-                                       "raises ValueError, which main() does not catch")
 def test_figures_with_a_word_for_a_number_fails():
     with pytest.raises(bench.BenchError):
         bench.figures(printing("gain_10x = abc"), None)
 
 
-@pytest.mark.xfail(strict=True, reason="figures() reads 'nan' as a number, so a post that measured nothing "
-                                       "gives a figure instead of failing")
 def test_figures_with_nan_fails():
     with pytest.raises(bench.BenchError):
         bench.figures(printing("gain_10x = nan"), None)
