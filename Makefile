@@ -136,7 +136,7 @@ unit:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 signoff: rtl layout
 	signoff run $(CONFIG)

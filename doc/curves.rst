@@ -36,10 +36,8 @@ lines are the model.
 
 The model's parameters come from the model bench at tt (``signoff sim signoff/ductreadout.toml
 model --corner tt``), which simulates the blocks on the extracted core. ``make transfer`` reads
-them from model/parameters/tt.json and stops before the readout when that file is missing. The
-picture and the table below were made before that file was committed, with ``MODEL_PARAMETERS``
-set to a parameter file written by the same bench, so ``make transfer`` must be run again once
-``make parameters`` has written it.
+them from model/parameters/tt.json, which ``make parameters`` writes, and stops before the readout
+when that file is missing.
 
 The difference is the model's read less the transistors', in percent of full scale (1 V at 10x,
 0.3 V at 1x).
@@ -66,78 +64,78 @@ The difference is the model's read less the transistors', in percent of full sca
    * - 1
      - 0.17
      - 95.902
-     - 95.561
-     - -0.034
+     - 95.492
+     - -0.041
      - 9.647
-     - 9.589
-     - -0.019
+     - 9.582
+     - -0.022
    * - 2
      - 0.34
      - 190.438
-     - 189.712
-     - -0.073
+     - 189.602
+     - -0.084
      - 19.121
-     - 19.037
-     - -0.028
+     - 19.026
+     - -0.032
    * - 3
      - 0.51
      - 284.964
-     - 283.835
-     - -0.113
+     - 283.712
+     - -0.125
      - 28.596
-     - 28.481
-     - -0.038
+     - 28.469
+     - -0.042
    * - 4
      - 0.68
      - 379.497
-     - 377.931
-     - -0.157
+     - 377.822
+     - -0.168
      - 38.070
-     - 37.924
-     - -0.049
+     - 37.913
+     - -0.053
    * - 5
      - 0.85
      - 474.022
-     - 471.998
-     - -0.202
+     - 471.931
+     - -0.209
      - 47.545
-     - 47.363
-     - -0.061
+     - 47.356
+     - -0.063
    * - 6
      - 1.02
      - 568.566
-     - 566.037
+     - 566.040
      - -0.253
      - 57.018
-     - 56.799
+     - 56.800
      - -0.073
    * - 7
      - 1.19
      - 663.080
-     - 660.048
-     - -0.303
+     - 660.149
+     - -0.293
      - 66.493
-     - 66.233
-     - -0.087
+     - 66.243
+     - -0.083
    * - 8
      - 1.36
      - 757.597
-     - 754.032
-     - -0.357
+     - 754.258
+     - -0.334
      - 75.968
-     - 75.664
-     - -0.101
+     - 75.686
+     - -0.094
    * - 9
      - 1.53
      - 856.020
-     - 851.940
-     - -0.408
+     - 852.319
+     - -0.370
      - 85.839
-     - 85.488
-     - -0.117
+     - 85.526
+     - -0.104
 
 The output is linear in photocurrent at both gains. The model reads low by a share that grows with
-the signal, to 0.41% of full scale at 10x and 0.12% at 1x for pixel 9. The specification asks for
+the signal, to 0.37% of full scale at 10x and 0.10% at 1x for pixel 9. The specification asks for
 2% at 10x.
 
 Dark leakage against pixel level

@@ -177,3 +177,22 @@ reports its source and drain quantities after its own interchange. The bench pic
 the interchange flag alone, so on the extracted netlist it took the vrst junction. benches/dark.py
 now reads which pin pix lies on and turns the flag for the drain pin, and the extracted figures
 match the schematic's within the node capacitance (1.849 against 1.839 mV/s at typical).
+
+Follower curvature from the column's settling
+---------------------------------------------
+
+The first model bench fitted the ramp run (16 nA on pixel 0) from 0.2 us after the reset's
+release, and found a follower curvature of -0.0152 per volt (``signoff sim
+signoff/ductreadout.toml model --corner tt``). The column was still settling from the release
+there, and between 0.2 and 1.9 us after the release it moved 1.2 to 1.5% more than the node. Fitted from 1 us after the
+release, where the column follows the node with a gain of 0.9932, the curvature is -7.8e-5 per
+volt and the node capacitance is unchanged at 412.8 fF. The fit now starts 1 us after the release.
+
+Model bench past its time-out at the slow corner
+------------------------------------------------
+
+The first run of the model bench at all three corners together stopped at slow after 15 minutes,
+while its readout was still running (``make parameters``). At slow the block runs took 7 minutes
+and the 10x readout needs about as long again on a loaded machine. The bench's budget is now 25
+minutes. Its CPU time at typical is 12 minutes, of which the readout takes 6 and the zero-light
+offset run 3.

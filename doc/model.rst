@@ -79,6 +79,29 @@ With CLAMP at 3 and RESET_OFF at 21, a frame of 250 cycles gives 23.2 us. A fram
 ten slots is refused, and so is a sequencer source in which one of the three localparams cannot be
 read as a number.
 
+Agreement with the transistors
+------------------------------
+
+The model bench reads the ten pixels at 10x through the transistors in a flush frame and one
+250-cycle frame, with pixel k lit by 0.17 k nA, and sets the model's read of each beside it. The
+worst difference, from ``make parameters`` (the bench model at each corner), is:
+
+======  ==================  ===========  =============  ===========
+Corner  error_fs_pct        Worst pixel  gain_10x       node_cap_f
+======  ==================  ===========  =============  ===========
+tt      0.370               9            9.9327         412.8 fF
+slow    0.290               9            9.9422         412.8 fF
+fast    0.447               9            9.9228         412.8 fF
+======  ==================  ===========  =============  ===========
+
+The model reads low by a share that grows with the signal. The readout deck of the model bench at
+tt was run once more outside CI, with pd1, pd8 and both columns saved as well. Between pixels 1
+and 8 of the 10x frame, OUT moved 9.874
+times the node swing, while the gain run gives 9.851 (gain_10x times follower_gain), and the node
+swing per charge gives 412.0 fF, while the ramp run gives 412.8 fF. The two differences of about
+0.2% each are the ones the block runs of a single pixel do not see, and together they account for
+the difference at pixel 9.
+
 What the model leaves out
 -------------------------
 
@@ -98,9 +121,10 @@ Long records
 ------------
 
 Both records use the committed parameter file of a corner (tt unless ``RECORD_CORNER`` is set),
-run in seconds and fail when that file is missing. The results below were made with the parameter
-file of the tt model run, on the extracted core with the amplifier as schematic. They and the
-figures are refreshed by running the two commands again after ``make parameters``.
+run in seconds and fail when that file is missing. The results below were made with
+model/parameters/tt.json, which ``make parameters`` wrote from the model bench at tt on the
+extracted core with the amplifier as schematic. They and the figures are refreshed by running the
+two commands again after ``make parameters``.
 
 Linearity
 ~~~~~~~~~
@@ -113,12 +137,14 @@ as a share of full scale:
 ====  ==================  ===============  ===========
 Gain  Full-scale current  Worst deviation  At
 ====  ==================  ===============  ===========
-10x   1.805 nA            -0.0261 % FS     0 nA
-1x    5.419 nA            -0.0786 % FS     0 nA
+10x   1.804 nA            -0.0003 % FS     0 nA
+1x    5.398 nA            -0.0009 % FS     0 nA
 ====  ==================  ===============  ===========
 
-The bow comes from the follower's curvature, and it is three times larger at 1x because the node
-swings three times as far. The node capacitance's slope adds almost nothing.
+The bow comes from the follower's curvature and the slope of the node capacitance that the ramp
+run measures, and it is three times larger at 1x because the node swings three times as far. Both
+are small, so the model is straight to within 0.001% of full scale. The record holds only the bends
+that the model has parameters for. The amplifier's own nonlinearity up to full scale is not in it.
 
 .. figure:: linearity.png
 
@@ -138,16 +164,16 @@ Integration  Dark 27 C  Lit 27 C  Dark 85 C  Lit 85 C
 ===========  =========  ========  =========  ========
 1 ms         1.38       1.41      1.39       1.42
 10 ms        1.39       1.70      1.56       1.87
-100 ms       1.53       4.64      3.20       6.30
-1 s          2.95       33.99     19.60      50.65
-10 s         17.11      327.42    183.61     493.76
-30 s         48.58      978.51    547.78     1000.00
-60 s         95.77      1000.00   1000.00    1000.00
-Full scale   > 60 s     30.66 s   54.87 s    20.30 s
+100 ms       1.53       4.63      3.20       6.30
+1 s          2.95       33.97     19.59      50.61
+10 s         17.10      327.30    183.52     493.73
+30 s         48.54      979.15    547.82     1000.00
+60 s         95.71      1000.00   1000.00    1000.00
+Full scale   > 60 s     30.64 s   54.83 s    20.28 s
 ===========  =========  ========  =========  ========
 
 At 27 C the dark drift takes 10% of the 10x range in 60 s. At 85 C it alone fills the range in
-about 55 s, and it brings the lit pixel to full scale at 20.3 s instead of 30.7 s. At 85 C the
+about 55 s, and it brings the lit pixel to full scale at 20.3 s instead of 30.6 s. At 85 C the
 longest useful 10x integration is therefore set by the dark drift, not by the light.
 
 .. figure:: integration.png

@@ -153,6 +153,7 @@ and make and git, and stops if a tool or the kit is missing.
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on the drawn core and fails on any violation |
 | `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
+| `make parameters` | the model bench at tt, slow and fast, and its parameter files in model/parameters/ for the long records |
 | `make linearity`, `make integration` | long records from the model and the committed parameter file of tt (`RECORD_CORNER=slow` for another corner), outside CI: deviation from a straight line at both gains, and dark and lit reads from 1 ms to 60 s at 27 C and 85 C, with doc/linearity.png and doc/integration.png |
 | `make curves` | the datasheet curves in doc/: output against photocurrent at both gains with the model (`make transfer`, needs model/parameters/tt.json), and dark leakage against pixel level at 85 C on the extracted core (`make dark-sweep`) |
 
@@ -166,5 +167,6 @@ run ends with SIGNOFF OPEN.
 - doc/crossings.rst: the stability, level-shifter, dark and gain benches at the crossings of the ranges
 - doc/layout.rst: floor plan, isolated p-well and checks of the drawn core
 - doc/flow.rst: the sequencer's OpenROAD flow, its settings and its figures
+- doc/datasheet.rst: the channel's datasheet for a chip integrator
 - doc/model.rst: the channel model, its parameters and block runs, and its long records
 - doc/curves.rst: the datasheet curves, with the runs that made them
