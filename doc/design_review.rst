@@ -28,7 +28,10 @@ typical corner, in the run named in the README's results table.
      - readout at frame_cycles 250 prints each read against that nominal (row function_typical,
        CI). ``make review`` runs frames of 500 cycles, outside CI. Recorded at typical: pixel 9 at
        10x reads 0.9824 of nominal at 250 cycles and 0.9828 at 500, so the window holds at both
-       lengths. The settle bench runs with 15 nA on the pixel.
+       lengths. The settle bench runs with 15 nA on the pixel. The model bench (row model, CI)
+       takes the follower gain and the node capacitance from block runs and the window from the
+       sequencer's cycle counts, and holds the model to the ten 10x reads of the transistors
+       within 0.29 to 0.45% of full scale on the extracted core.
    * - 2
      - The autozero loop carries Cin to a column at 1/gm of the follower behind the az switch.
        Budgeted in unity feedback into 5 pF, the margin there came out at 40 to 50 degrees.
@@ -66,6 +69,8 @@ typical corner, in the run named in the README's results table.
        shifters in the d_cosim bench). offset_reference_dark reads a dark frame of 1000 cycles with
        1 nA on the reference, and the project's row of that name holds pixel 0 against the mean of
        pixels 1 to 9 within 0.5 mV at every corner (-0.041 to -0.049 mV on the extracted core).
+       The planted fault fault_logic releases the reference at cycle 21 of every slot, and the
+       logic bench counts 134 failures on it (CI).
    * - 6
      - The kit's PSP model puts 1e-15 S between drain and source, which alone feeds 0.35 fA at the
        1.2 V floor, and the kit's hv NMOS has no GIDL.

@@ -196,3 +196,11 @@ while its readout was still running (``make parameters``). At slow the block run
 and the 10x readout needs about as long again on a loaded machine. The bench's budget is now 25
 minutes. Its CPU time at typical is 12 minutes, of which the readout takes 6 and the zero-light
 offset run 3.
+
+Readout past its time-out at the slow corner in CI
+--------------------------------------------------
+
+With the model bench in the channel's configuration, the first clean-clone CI run (``.ci/run``)
+stopped the readout bench at slow after its 12 minutes, while the three model benches ran beside
+it, each with its own readout. Every other row was met in that run. The readout at slow is the
+slowest transistor run of the channel, and its budget is now 20 minutes.
