@@ -214,6 +214,187 @@ the level shifters as schematic, or the model against those transistors, or the 
 and flow.
 
 .. characteristics begin
+.. Typed out by scripts/characteristics.py from the values of the CI run of commit ab0b704 (.ci/run in a clean clone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Source
+   * - Rejection of 20 mV at 1 MHz on VDDA, 10x
+     - at least 34 dB
+     - 55.74
+     - 56.24
+     - 54.98
+     - dB
+     - extracted core, amplifier and level shifters as schematic
+   * - Rejection, 10 mismatch samples at tt, least
+     - at least 34 dB
+     - 55.13 (of 10)
+     - 
+     - 
+     - dB
+     - extracted core, amplifier and level shifters as schematic
+   * - Gain, column line to OUT, 10x
+     - 9.7 to 10.3 V/V
+     - 9.9327
+     - 9.9422
+     - 9.9228
+     - V/V
+     - extracted core, amplifier and level shifters as schematic
+   * - Follower gain (reported)
+     - reported
+     - 0.9918
+     - 0.9920
+     - 0.9916
+     - V/V
+     - extracted core, amplifier and level shifters as schematic
+   * - Read noise at the column line, .noise estimate
+     - at most 300 uV
+     - 154.8
+     - 137.2
+     - 171.7
+     - uV
+     - extracted core, amplifier and level shifters as schematic
+   * - Reset kT/C of one pixel (reported)
+     - reported
+     - 100.3
+     - 88.4
+     - 109.5
+     - uV
+     - extracted core, amplifier and level shifters as schematic
+   * - Dark drift at 85 C
+     - at most 2 mV/s
+     - 1.849
+     - 1.886
+     - 1.832
+     - mV/s
+     - extracted core
+   * - Dark drift at 85 C, stretch row
+     - at most 0.5 mV/s
+     - 1.849
+     - 1.886
+     - 1.832
+     - mV/s
+     - extracted core
+   * - Settling to 1 mV after select, 5 pF
+     - at most 2000 ns
+     - 1498
+     - 1456
+     - 1506
+     - ns
+     - extracted core, amplifier and level shifters as schematic
+   * - Zero-light offset sigma, untrimmed, worst pixel (30 samples)
+     - sigma at most 4 mV
+     - 0.261 (pixel 9)
+     - 
+     - 
+     - mV
+     - extracted core, amplifier and level shifters as schematic
+   * - Pixel 0 less pixels 1 to 9, 1 nA on the reference
+     - -0.5 to 0.5 mV
+     - -0.046
+     - -0.041
+     - -0.049
+     - mV
+     - extracted core, amplifier and level shifters as schematic
+   * - Power, both supplies
+     - at most 0.9 mW
+     - 0.693
+     - 
+     - 
+     - mW
+     - extracted core, amplifier and level shifters as schematic
+   * - Reads within 10% of full scale (of 20)
+     - at least 20
+     - 20
+     - 20
+     - 20
+     - 
+     - extracted core, amplifier and level shifters as schematic, sequencer in Icarus
+   * - Phase margin, worst loop
+     - at least 60 deg
+     - 78.9
+     - 81.3
+     - 76.2
+     - deg
+     - extracted core, amplifier and level shifters as schematic
+   * - Start-up after the supplies
+     - at most 10 us
+     - 0.210
+     - 0.405
+     - 0.210
+     - us
+     - extracted core, amplifier and level shifters as schematic
+   * - Model against transistors, worst of ten 10x reads
+     - at most 2 %
+     - 0.370
+     - 0.290
+     - 0.447
+     - %
+     - model and extracted core, amplifier and level shifters as schematic
+   * - Sequencer testbench failures
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+   * - Routing and design-rule violations
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - OpenROAD flow
+   * - Setup slack, slow, 5% derate
+     - at least 0 ns
+     - 77.04
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - Setup slack, fast, 5% derate
+     - at least 0 ns
+     - 78.54
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - Hold slack, slow, 5% derate
+     - at least 0 ns
+     - 0.277
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - Hold slack, fast, 5% derate
+     - at least 0 ns
+     - 0.116
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - Core area (reported)
+     - reported
+     - 6364.5
+     - 
+     - 
+     - um2
+     - drawn core
+
 .. characteristics end
 
 Notes on the figures:

@@ -40,14 +40,14 @@ the reset's pix junction sees at most 0.37 V of reverse bias and leaks under 0.8
 
 ## Results
 
-Every figure below is from one CI run of ``.ci/run`` in a clean clone of commit a9a55df
+Every figure below is from one CI run of ``.ci/run`` in a clean clone of commit ab0b704
 (`signoff run signoff/ductreadout.toml` and `signoff run signoff/core.toml`, reports in
 build/signoff/ductreadout/report.json and build/signoff/core/report.json). In the channel's
 configuration the core (pixels, reference pixel, dummies and column_bias) is simulated as
 extracted from its layout, and the amplifier and the level shifters are schematics with estimated
 wire loads and plate parasitics. That is the source "extracted core" below. signoff labels such
-rows "met on the schematic" because its configuration is of kind models. No figure is from the
-model, which is not built yet. Limits are the specification's. The corners are typical (tt, 3.3 V,
+rows "met on the schematic" because its configuration is of kind models. The row model holds the
+model against those transistors. Limits are the specification's. The corners are typical (tt, 3.3 V,
 27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C.
 
 | Row | Limit | tt | slow | fast | Source | Status |
@@ -63,10 +63,12 @@ model, which is not built yet. Limits are the specification's. The corners are t
 | function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted core with the sequencer | met |
 | stability (stability.phase_margin_deg) | at least 60 deg | 78.85 deg | 81.31 deg | 76.22 deg | extracted core | met |
 | startup (startup.startup_us) | at most 10 us | 0.21 us | 0.405 us | 0.21 us | extracted core | met |
-| model (model.error_fs_pct) | at most 2% | none | | | model not built | pending |
+| model (model.error_fs_pct) | at most 2% | 0.370% | 0.290% | 0.447% | model against the extracted core | met |
 | logic_bench (logic.bench_failures) | 0 | 0 | | | RTL in Icarus, one run | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, one run | met |
-| flow_violations, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast | 0 violations, slack at least 0 ns | none | | | flow not built | pending |
+| flow_violations (flow.violations) | 0 | 0 | | | OpenROAD flow of the sequencer, one run | met |
+| flow_setup_slow, flow_setup_fast (flow.setup_slack_slow_ns, flow.setup_slack_fast_ns) | at least 0 ns | 77.04 ns (slow), 78.54 ns (fast) | | | OpenROAD flow, 5% derate | met |
+| flow_hold_slow, flow_hold_fast (flow.hold_slack_slow_ns, flow.hold_slack_fast_ns) | at least 0 ns | 0.277 ns (slow), 0.116 ns (fast) | | | OpenROAD flow, 5% derate | met |
 | rejection_stretch (stretch) | at least 46 dB | 55.74 dB | 56.24 dB | 54.98 dB | extracted core | met |
 | dark_drift_stretch (stretch) | at most 0.5 mV/s | 1.849 | 1.886 | 1.832 | extracted core | unmet |
 | follower_gain (reported) | none | 0.9918 | 0.9920 | 0.9916 | extracted core | reported |
@@ -89,7 +91,13 @@ physical leakage into the pixel node from the model's junction, gate and channel
 raw node current (drift_raw_mv_s) printed beside it. The kit's hv NMOS models no GIDL. The
 crossings of the ranges are recorded in doc/crossings.rst.
 
-Unmet rows and every part not built yet are listed in `signoff/pending`, which CI prints.
+In the channel's configuration the planted faults are caught in the same run: fault_logic (the
+reference released at cycle 21 of every slot) fails logic_bench, and fault_circuit_model (a 10x
+feedback capacitor of two units) fails gain_10x, which moves the model's parameter gain_10x from
+9.93 to about 4.98. The sequencer synthesises to 866 cells of sg13g2_stdcell (doc/flow.rst).
+
+Every part is built, and `signoff/pending`, which CI prints, is empty. The stretch row
+dark_drift_stretch (0.5 mV/s) is missed at 1.832 to 1.886 mV/s and gates nothing.
 
 ## Blocks
 
