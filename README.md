@@ -99,6 +99,20 @@ feedback capacitor of two units) fails gain_10x, which moves the model's paramet
 Every part is built, and `signoff/pending`, which CI prints, is empty. The stretch row
 dark_drift_stretch (0.5 mV/s) is missed at 1.832 to 1.886 mV/s and gates nothing.
 
+## Release
+
+`signoff run --release` was run once on each configuration, in the clean clone of commit ab0b704
+after its CI run (the commits since then change documents only). Both end with SIGNOFF PASS, and no
+row keeps either from passing:
+
+| Configuration | Verdict | Checks |
+|---|---|---|
+| signoff/ductreadout.toml | SIGNOFF PASS | lock, spec (30 of 30 rows) and faults (2 of 2) passed, the Liberty checks are not applicable |
+| signoff/core.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec (2 of 2) and faults (2 of 2) passed |
+
+The stretch row dark_drift_stretch stays missed (1.832 to 1.886 mV/s against 0.5 mV/s) and is
+printed as a note, since a stretch row gates nothing.
+
 ## Blocks
 
 | Block | File | Ports |
