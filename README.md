@@ -96,8 +96,9 @@ reference released at cycle 21 of every slot) fails logic_bench, and fault_circu
 feedback capacitor of two units) fails gain_10x, which moves the model's parameter gain_10x from
 9.93 to about 4.98. The sequencer synthesises to 866 cells of sg13g2_stdcell (doc/flow.rst).
 
-Every part is built, and `signoff/pending`, which CI prints, is empty. The stretch row
-dark_drift_stretch (0.5 mV/s) is missed at 1.832 to 1.886 mV/s and gates nothing.
+Every part is built. `signoff/pending`, which CI prints, holds one row of the project's own: the
+stretch row dark_drift_stretch (0.5 mV/s), missed at 1.832 to 1.886 mV/s on the extracted core,
+with its reason. A stretch row gates nothing, so it stands under a key that signoff does not judge.
 
 ## Release
 
@@ -111,7 +112,9 @@ row keeps either from passing:
 | signoff/core.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec (2 of 2) and faults (2 of 2) passed |
 
 The stretch row dark_drift_stretch stays missed (1.832 to 1.886 mV/s against 0.5 mV/s) and is
-printed as a note, since a stretch row gates nothing.
+printed as a note, since a stretch row gates nothing. Its row in signoff/pending was added after
+these runs. signoff does not judge a row under the project's own key, and a run of
+signoff/core.toml with and without --release gave SIGNOFF PASS with that row in place.
 
 ## Blocks
 
