@@ -204,3 +204,17 @@ With the model bench in the channel's configuration, the first clean-clone CI ru
 stopped the readout bench at slow after its 12 minutes, while the three model benches ran beside
 it, each with its own readout. Every other row was met in that run. The readout at slow is the
 slowest transistor run of the channel, and its budget is now 20 minutes.
+
+Time-outs too close to the loaded run times
+-------------------------------------------
+
+The project's CI failed the channel's ``spec`` check on the commit whose clean-clone run had
+passed here in 33 minutes; the part of its output on record ends with the verdict and does not
+name the row. The passing clean-clone run's folders (build/signoff/ductreadout/spec, from the
+command logs' and last outputs' times) show each run's wall time with all eight cores busy: the
+30 mismatch samples of the offset bench took 166 to 210 s against a time-out of 240 s, the
+reference-dark offset at slow 396 s against 480 s, the model bench at slow 1020 s against
+1500 s and the readout at slow 808 s against 1200 s. A machine a few per cent slower, or more
+crowded, stops the first two. Every time-out is now about two and a half times the slowest wall
+time seen there (offset 10 minutes, reference-dark offset 20, model 50, readout 40, the short
+benches 6 to 8). They guard against a hung run only; no figure depends on them.
