@@ -215,6 +215,8 @@ command logs' and last outputs' times) show each run's wall time with all eight 
 30 mismatch samples of the offset bench took 166 to 210 s against a time-out of 240 s, the
 reference-dark offset at slow 396 s against 480 s, the model bench at slow 1020 s against
 1500 s and the readout at slow 808 s against 1200 s. A machine a few per cent slower, or more
-crowded, stops the first two. Every time-out is now about two and a half times the slowest wall
-time seen there (offset 10 minutes, reference-dark offset 20, model 50, readout 40, the short
-benches 6 to 8). They guard against a hung run only; no figure depends on them.
+crowded, stops the first two. Every time-out is now at least two and a half times the slowest wall
+time seen there, and at least 5 minutes (offset 10 minutes, reference-dark offset 20, model 50,
+readout 40, flow 25, the short benches 5 to 8). They guard against a hung run only; no figure
+depends on them. The clean-clone CI run of 8f5b83e, with these time-outs, passed in 35 minutes;
+its slowest offset sample took 227 s and the reference-dark offset at slow 413 s.

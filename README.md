@@ -103,8 +103,10 @@ with its reason. A stretch row gates nothing, so it stands under a key that sign
 ## Release
 
 `signoff run --release` was run once on each configuration, in the clean clone of commit ab0b704
-after its CI run (the commits since then change documents only). Both end with SIGNOFF PASS, and no
-row keeps either from passing:
+after its CI run. The commits since then change documents and the benches' time-outs only; the CI
+run of a clean clone of 8f5b83e also ended with SIGNOFF PASS on both configurations, and the
+characteristics table typed out from its values equals the one from ab0b704. Both release runs end
+with SIGNOFF PASS, and no row keeps either from passing:
 
 | Configuration | Verdict | Checks |
 |---|---|---|
