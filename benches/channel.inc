@@ -54,7 +54,7 @@ ribias_source ibias 0 50meg
 * RESET WELL
 * The kit's isolbox holds the junctions of the isolated p-well (isosub) and of its ring and
 * nBuLay (NWell) to the substrate. Both sit on vpw, as drawn.
-xisolation vpw vpw 0 isolbox w=6.17u l=72.44u
+xisolation vpw vpw 0 isolbox w=6.17u l=78.04u
 
 * OUTPUT LOAD
 xload out 0 cap_cmim w=57.7u l=57.7u

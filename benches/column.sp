@@ -13,7 +13,7 @@ ibias ibias 0 10u
 vvcm vcm 0 1.5
 vvpw vpwsource 0 1.2
 rvpw vpwsource vpw 10k
-xisolation vpw vpw 0 isolbox w=6.17u l=72.44u
+xisolation vpw vpw 0 isolbox w=6.17u l=78.04u
 
 * PIXEL NODES
 * Pixel a holds the column at the reset level until pixel b takes over at full scale.

@@ -9,14 +9,15 @@ dark current at the pixel node
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
-vvrst vrstsource 0 1.55
+* VRST at the top of its range, which gives the pix junction its largest reverse bias
+vvrst vrstsource 0 1.56
 rvrst vrstsource vrst 1k
 ibias ibias 0 10u
 vvpw vpwsource 0 1.2
 rvpw vpwsource vpw 10k
 
 * RESET WELL
-xisolation vpw vpw 0 isolbox w=6.17u l=72.44u
+xisolation vpw vpw 0 isolbox w=6.17u l=78.04u
 
 * CONTROLS
 * Pixel 3 integrates with its reset off. The other pixels are held in reset, pixel 0 holds
@@ -82,7 +83,7 @@ set orientation = 1
 
 foreach well 1.18 1.22
   alter vvpw dc = $well
-  foreach level 1.22 1.55
+  foreach level 1.22 1.56
     alter vhold dc = $level
     foreach selected 0 $supply
       alter vsel3 dc = $selected

@@ -1,11 +1,8 @@
 amplifier loop gain in autozero, 1x and 10x into 5 pF
 
-.include ../spice/core.sp
-.include ../spice/feedback.sp
-.include ../spice/ota.sp
-
 * ONE CHANNEL
-* The loop is opened at the OTA's inn pin (otainn), and netinn is the feedback network's side.
+* The loop is opened at the gate of the OTA's input device on inn (otainn), and netinn is the rest
+* of inn. benches/stability.py brings both out of the amplifier as amplifier_open.
 * Each configuration gets its own references and bias, so the probes of one cannot reach another.
 .subckt channel otainn netinn out vdda vss az azb gain gainb rst
 
@@ -17,7 +14,7 @@ rvrst vrstsource vrst 1k
 xcvrst vrst vss cap_cmim w=115u l=115u
 vvpw vpwsource vss 1.2
 rvpw vpwsource vpw 10k
-xisolation vpw vpw vss isolbox w=6.17u l=72.44u
+xisolation vpw vpw vss isolbox w=6.17u l=78.04u
 
 vvcm vcmsource vss 1.5
 rvcm vcmsource vcm 1k
@@ -53,8 +50,7 @@ rpd8 pix8 pixlevel 1g
 rpd9 pix9 pixlevel 1g
 rpdref pixref pixlevel 1g
 
-xfeedback colsig colref netinn inp out vcm az azb gain gainb vss vdda feedback
-xota inp otainn out vbp vbpc vdda vss ota
+xamplifier colsig colref out vcm az azb gain gainb vbp vbpc vdda vss otainn netinn inp amplifier_open
 xcload out vss cap_cmim w=57u l=57u
 
 * The amplify phase leaves inn and inp on capacitors only. 1 Gohm gives them the DC level that

@@ -108,6 +108,7 @@ WELL_OUTER = (RING_LEFT, RING_RIGHT)
 FOLLOWER_Y = 2.03
 ROW = {"ntap": 1.67, "s1": 2.18, "d": 2.96, "s2": 3.74}  # centres of the follower's rows
 TAP_Y = (2.56, 3.36)
+POCKET_GAP = PITCH - (TAP_Y[1] - TAP_Y[0]) - 2 * 0.62  # NWell between two pockets
 RESET_Y = (2.81, 3.11)
 RST_Y = 3.48
 SEL_Y = 2.14
@@ -271,12 +272,20 @@ def pixel(sheet, y, lines, rst=None, sel=None, pd=None, col=None, rst_line=None,
     to_line(sheet, vss_x, y + VSS_Y, lines.index("vss"))
 
 
-def isolated_well(sheet, bottom, top):
-    """NWell ring with nBuLay under its hole, the ring's tie on the left side only, and the vpw line."""
+def isolated_well(sheet, bottom, top, pixels):
+    """NWell ring with nBuLay under its hole, split into one pocket a pixel, the ring's tie on the left
+    side only, and the vpw line."""
     sheet.box(NWELL, RING_LEFT, bottom - RING, RING_LEFT + RING, top + RING)
     sheet.box(NWELL, RING_RIGHT - RING, bottom - RING, RING_RIGHT, top + RING)
     sheet.box(NWELL, RING_LEFT, bottom - RING, RING_RIGHT, bottom)
     sheet.box(NWELL, RING_LEFT, top, RING_RIGHT, top + RING)
+
+    # POCKETS
+    # NWell across the hole between pixels, down to the nBuLay, so that a reset's pix diffusion
+    # forward biased by an overexposed pixel meets n-type silicon before another pixel's diffusion.
+    for index in range(1, pixels):
+        y = index * PITCH
+        sheet.box(NWELL, RING_LEFT, y + TAP_Y[0] - 0.62 - POCKET_GAP, RING_RIGHT, y + TAP_Y[0] - 0.62)
     sheet.box(NBULAY, RING_LEFT + NBL_INSET, bottom - RING + NBL_INSET, RING_RIGHT - NBL_INSET, top + RING - NBL_INSET)
 
     # ring tie with a contact every 0.37 um (LU.d)
@@ -297,7 +306,7 @@ def column(sheet, rows, lines, shield=True):
     height = len(rows) * PITCH
     bottom = TAP_Y[0] - 0.62
     top = (len(rows) - 1) * PITCH + TAP_Y[1] + 0.62
-    tie = isolated_well(sheet, bottom, top)
+    tie = isolated_well(sheet, bottom, top, len(rows))
 
     # vpw on the ring's tie, vrst over the resets' drains; both run out below the column
     low = -3.0

@@ -206,10 +206,11 @@ def draw():
     sheet = column.Sheet("core")
 
     # COLUMN
-    # dummy, pix0 to pix9, reference and dummy from the top, drawn from the bottom
+    # dummy, pix0 to pix9, dummy, reference and dummy from the top, drawn from the bottom. The
+    # middle dummy keeps pixel 9's select line, which moves while the reference integrates, off pdref.
     vdda, vss, colsig, colref = (LINES.index(name) for name in LINES)
     dummy = dict(col=vdda, rst_line=vdda, sel_line=vss)
-    rows = [dummy, dict(pd="pdref", rst="rstref", sel="selref", col=colref)]
+    rows = [dummy, dict(pd="pdref", rst="rstref", sel="selref", col=colref), dummy]
     rows += [dict(pd=f"pd{k}", rst=f"rst{k}", sel=f"sel{k}", col=colsig) for k in range(9, -1, -1)]
     rows.append(dummy)
     low, height = column.column(sheet, rows, LINES)

@@ -14,6 +14,9 @@ xpix6 pd6 rst6 sel6 colsig vrst vpw vss pixel
 xpix7 pd7 rst7 sel7 colsig vrst vpw vss pixel
 xpix8 pd8 rst8 sel8 colsig vrst vpw vss pixel
 xpix9 pd9 rst9 sel9 colsig vrst vpw vss pixel
+* Between pixel 9 and the reference, so that no line that moves during the reference's
+* integration runs beside pdref
+xdummymiddle dummymiddle vdda vss vdda vrst vpw vss pixel
 xpixref pdref rstref selref colref vrst vpw vss pixel
 xdummybottom dummybottom vdda vss vdda vrst vpw vss pixel
 
