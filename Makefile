@@ -5,7 +5,7 @@ SCENARIOS := frames long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 
 .PHONY: all sizing levels controls rtl flow layout twopixel rules readout parameters review crossings linearity integration \
-	curves transfer dark-sweep test unit signoff pending clean
+	curves transfer dark-sweep injection test unit signoff pending clean
 
 all: rtl sizing
 
@@ -29,10 +29,16 @@ flow:
 	$(PYTHON) flow/run.py
 
 # LAYOUT
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/amplifier.gds build/gds/level_shifter.gds
 
 build/gds/core.gds: layout/core.py layout/column.py
 	$(PYTHON) layout/core.py
+
+build/gds/amplifier.gds: layout/amplifier.py layout/ota.py layout/column.py
+	$(PYTHON) layout/amplifier.py
+
+build/gds/level_shifter.gds: layout/level_shifter.py layout/column.py
+	$(PYTHON) layout/level_shifter.py
 
 # Two pixels in one isolated well. LVS holds both resets' bulks to vpw, and the extracted
 # netlist is left in build/extracted/twopixel.spice for reading.
@@ -41,9 +47,11 @@ twopixel: layout/twopixel.py layout/column.py
 	signoff run review/twopixel.toml --only drc,lvs
 	signoff extract review/twopixel.toml twopixel
 
-# Own measures of LU.b, the wide-metal spacings and NBL.d on the drawn core
+# Own measures of LU.b, the wide-metal spacings and NBL.d on every drawn block
 rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds
+	$(PYTHON) layout/rules.py build/gds/amplifier.gds
+	$(PYTHON) layout/rules.py build/gds/level_shifter.gds
 
 # BENCH STIMULI
 controls: $(CONTROLS)
@@ -54,7 +62,7 @@ benches/controls_%.inc: scripts/sequence.py
 # MAIN JOB
 READOUT_RUN := build/signoff/ductreadout.sim.readout/spec/readout/tt
 
-readout: rtl
+readout: rtl layout
 	signoff sim $(CONFIG) readout --corner tt
 	SIGNOFF_DIR=$(READOUT_RUN) $(PYTHON) scripts/measure.py readout
 	$(PYTHON) scripts/plot_readout.py $(READOUT_RUN) build/readout.png
@@ -112,6 +120,11 @@ linearity:
 integration:
 	$(PYTHON) scripts/integration.py --corner $(RECORD_CORNER)
 
+# A dark neighbour of an overexposed pixel collecting a share of its clamp current through a 1 s
+# frame at 85 C. The kit models no bipolar action, so the share is an input, not a result.
+injection:
+	$(PYTHON) scripts/injection.py --corner $(RECORD_CORNER)
+
 # DATASHEET CURVES
 # Each curve is drawn from a run made here and is committed with its script. The transfer curve
 # needs the model's parameters of the typical corner, so it stops before the 7-minute readout
@@ -141,6 +154,8 @@ pending:
 signoff: rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/core.toml
+	signoff run signoff/amplifier.toml
+	signoff run signoff/level_shifter.toml
 
 test: unit pending twopixel rules signoff
 

@@ -26,7 +26,7 @@ RAMP_CURRENT = "16n"      # about 0.32 V of node swing over the 8.2 us window, 1
 RAMP_SETTLE = 1e-6        # the column still moves from the release before this
 RAMP_MARGIN = 0.2e-6      # kept clear of the next reset
 OFFSET_FRAME = 250        # cycles, as scripts/sequence.py writes controls_frames.inc
-BLOCK_CELLS = ("core", "ota", "feedback", "level_shifter")
+BLOCK_CELLS = ("core", "amplifier", "level_shifter")
 
 
 class BenchError(Exception):
@@ -184,6 +184,14 @@ def transistor_reads(folder, cells, header):
 
 # COMPARISON
 
+def spread(offsets):
+    """Largest difference between the systematic offsets of two pixels."""
+    values = list(offsets)
+    if len(values) != ductreadout.PIXELS or not all(math.isfinite(value) for value in values):
+        raise BenchError(f"the spread needs {ductreadout.PIXELS} finite offsets, not {values}")
+    return max(values) - min(values)
+
+
 def compare(model_reads, transistor_reads, setting=10):
     """Worst difference between model and transistors over the reads, as a share of full scale."""
     if sorted(model_reads) != sorted(transistor_reads) or not model_reads:
@@ -218,7 +226,7 @@ def main():
             corner=corner, temp_c=temp,
             run=f"benches/model.py as the bench model of signoff/ductreadout.toml at corner {corner}, "
                 f"in {os.path.relpath(folder, ROOT)}",
-            source="extracted core with the amplifier, feedback and level shifters as schematic",
+            source="extracted core, amplifier and level shifters",
             **found)
         ductreadout.save(parameters, folder / "parameters.json")
         channel = ductreadout.Channel(ductreadout.load(folder / "parameters.json", corner))
@@ -226,6 +234,7 @@ def main():
         reads, currents, frame_cycles = transistor_reads(folder, netlist, header)
         modelled = dict(enumerate(channel.read_frame(currents, frame_cycles, 10)))
         errors, worst = compare(modelled, reads)
+        offset_spread = spread(found["offset_column_mv"])
     except (BenchError, ductreadout.ModelError, measure.MeasureError, dark.BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -237,6 +246,7 @@ def main():
         if name == "offset_column_mv":
             for pixel, offset in enumerate(value):
                 print(f"offset_column_p{pixel}_mv = {offset:.4f}")
+            print(f"offset_column_spread_mv = {offset_spread:.4f}")
         else:
             print(f"{name} = {value:.6g}")
     print(f"window_us = {ductreadout.window(frame_cycles) * 1e6:.3f}")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 BEGIN = ".. characteristics begin"
 END = ".. characteristics end"
-CHANNEL = "extracted core, amplifier and level shifters as schematic"
+CHANNEL = "extracted core, amplifier and level shifters"
 
 # row, what it is, how the figure is shown, source
 ROWS = [

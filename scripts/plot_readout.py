@@ -23,7 +23,7 @@ def main(folder, output):
         axis.plot([p[0] for p in points], [p[1] for p in points], marker, label=f"{gain}x", markersize=4)
     axis.set_xlabel("photocurrent (nA)")
     axis.set_ylabel("VCM - OUT at sample (V)")
-    axis.set_title(f"readout, schematic, tt, frame of {frame_cycles} cycles", fontsize=9)
+    axis.set_title(f"readout, extracted core, amplifier and level shifters, tt, frame of {frame_cycles} cycles", fontsize=9)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -52,14 +52,15 @@ def plot(rows, frame_cycles, output):
         points = sorted((row["current"] * 1e9, row["transistor"] * 1e3, row["model"] * 1e3) for row in rows if row["gain"] == gain)
         axis.plot([p[0] for p in points], [p[2] for p in points], "-", color="tab:blue", linewidth=1, label="model")
         axis.plot([p[0] for p in points], [p[1] for p in points], "o", color="tab:orange", markersize=4,
-                  label="transistors")
+                  label="transistors, extracted blocks")
         axis.set_title(f"{gain}x", fontsize=9)
         axis.set_xlabel("photocurrent (nA)", fontsize=8)
         axis.grid(True, linewidth=0.3)
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("VCM - OUT at sample (mV)", fontsize=8)
     axes[0].legend(fontsize=7)
-    figure.suptitle(f"Output against photocurrent, {CORNER}, frame of {frame_cycles} cycles", fontsize=9)
+    figure.suptitle(f"Output against photocurrent, model and extracted core, amplifier and level shifters, {CORNER}, "
+                    f"frame of {frame_cycles} cycles", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

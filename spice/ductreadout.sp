@@ -30,8 +30,7 @@ xshift_gain gain gain_high gain_low vddd vdda vss level_shifter
 xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high colsig colref vrst vpw ibias vbp vbpc vdda vss core
 
 * AMPLIFIER
-xfeedback colsig colref inn inp out vcm az_high az_low gain_high gain_low vss vdda feedback
-xota inp inn out vbp vbpc vdda vss ota
+xamplifier colsig colref out vcm az_high az_low gain_high gain_low vbp vbpc vdda vss amplifier
 
 * VCM DECOUPLING
 * Two 5 pF plates, so the 1 kohm reference settles a column handover in tens of nanoseconds
@@ -48,7 +47,13 @@ xcvrst3 vrst vss cap_cmim w=57.7u l=57.7u
 
 * WIRE LOADS
 * Estimates for the routes from the amplifier to the pad, from the VCM pin, from the level
-* shifters to the core and from the VRST pin
+* shifters to the core and to the amplifier, from the core to the amplifier and from the VRST pin
+xwire_colsig colsig vss cparasitic c=20f
+xwire_colref colref vss cparasitic c=20f
+xwire_az az_high vss cparasitic c=20f
+xwire_azb az_low vss cparasitic c=20f
+xwire_gain gain_high vss cparasitic c=20f
+xwire_gainb gain_low vss cparasitic c=20f
 xwire_out out vss cparasitic c=150f
 xwire_vcm vcm vss cparasitic c=100f
 xwire_vrst vrst vss cparasitic c=80f

@@ -120,14 +120,14 @@ def test_deck_takes_the_swept_levels_in_place_of_its_two(tmp_path):
     swept, _, _ = dark.deck(netlist, tmp_path / "header.spice", held=[1.2, 1.25, 1.6])
     loops = [line.strip() for line in swept.split("\n") if line.strip().startswith("foreach level")]
     assert loops == ["foreach level 1.2 1.25 1.6"]
-    assert "foreach level 1.22 1.55" in plain
+    assert "foreach level 1.22 1.56" in plain
     assert "foreach well 1.18 1.22" in swept
-    assert swept.replace("foreach level 1.2 1.25 1.6", "foreach level 1.22 1.55") == plain
+    assert swept.replace("foreach level 1.2 1.25 1.6", "foreach level 1.22 1.56") == plain
 
 
 def test_deck_without_a_level_loop_refuses_a_sweep(tmp_path, monkeypatch):
     template = tmp_path / "dark.sp"
-    template.write_text(dark.DECK.read_text().replace("foreach level 1.22 1.55", "foreach level_list 1.22 1.55"))
+    template.write_text(dark.DECK.read_text().replace("foreach level 1.22 1.56", "foreach level_list 1.22 1.56"))
     monkeypatch.setattr(dark, "DECK", template)
     netlist = tmp_path / "cells.spice"
     netlist.write_text((CASES / "extracted.spice").read_text())

@@ -354,3 +354,22 @@ def test_figures_with_a_word_for_a_number_fails():
 def test_figures_with_nan_fails():
     with pytest.raises(bench.BenchError):
         bench.figures(printing("gain_10x = nan"), None)
+
+
+# OFFSET SPREAD
+
+def test_spread_of_the_offsets_is_the_largest_difference():
+    offsets = [0.139] * 10
+    offsets[0], offsets[9] = -0.258, 0.536
+    assert bench.spread(offsets) == pytest.approx(0.794)
+    assert bench.spread(offsets[::-1]) == pytest.approx(0.794)
+
+
+def test_spread_of_equal_offsets_is_zero():
+    assert bench.spread([0.1] * 10) == 0
+
+
+@pytest.mark.parametrize("offsets", [[0.1] * 9, [0.1] * 9 + [float("nan")], []])
+def test_spread_needs_ten_finite_offsets(offsets):
+    with pytest.raises(bench.BenchError):
+        bench.spread(offsets)
