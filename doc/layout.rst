@@ -10,9 +10,10 @@ pixel column is drawn by layout/column.py, which the two-pixel test cell shares.
 Floor plan
 ----------
 
-The thirteen pixels sit at a pitch of 5.6 um in one column, drawn from the bottom as listed below.
+The fourteen pixels sit at a pitch of 5.6 um in one column, drawn from the bottom as listed below.
 Every pixel is the same drawing in the same orientation, so the reference follower has the same
-neighbours as the signal followers. The column bias lies under the column, and the two
+neighbours as the signal followers. A dummy pixel stands between pixel 9 and the reference, so
+that no line which moves during the reference's 7-cycle integration runs beside pdref. The column bias lies under the column, and the two
 decoupling capacitors stand one above the other on its right.
 
 .. list-table::
@@ -22,14 +23,18 @@ decoupling capacitors stand one above the other on its right.
      - Instance
      - rst, sel
      - Follower source and well
-   * - 12
+   * - 13
      - dummytop
      - vdda, vss
      - vdda
-   * - 11 to 2
+   * - 12 to 3
      - pix0 to pix9
      - rst0 to rst9, sel0 to sel9
      - colsig
+   * - 2
+     - dummymiddle
+     - vdda, vss
+     - vdda
    * - 1
      - pixref
      - rstref, selref
@@ -55,8 +60,13 @@ Metal4 on vss covers the column as a shield. It is tied to the vss line once a p
 Isolated p-well
 ---------------
 
-All thirteen resets share one hole in an NWell ring, with nBuLay under the hole and under the
-inner part of the ring. The ring and the well are both on vpw. The ring's n-tap runs along the
+The fourteen resets sit in one NWell ring, with nBuLay under the hole and under the inner part of
+the ring. NWell strips 3.56 um wide cross the hole between pixels, down to the nBuLay, so every
+reset has a pocket of its own (2.04 um tall, 2.97 um wide) with its own p-tap. The ring, the
+strips and the pockets are all on vpw. An overexposed pixel forward biases its reset's pix
+diffusion into its pocket, and that diffusion is then the emitter of a lateral NPN. Its electrons
+meet the strips or the nBuLay, both n-type and on vpw, before any other pixel's diffusion. The kit
+models no bipolar action, so this guard is drawn, not simulated (see the datasheet). The ring's n-tap runs along the
 left leg only, under the vpw line, with a contact every 0.37 um (LU.d). One tie is enough because
 the ring is one NWell. The ring is 1.6 um wide because its tie needs 0.62 um of NWell on each side under thick gate oxide
 (NW.e1).
@@ -69,18 +79,18 @@ the ring is one NWell. The ring is 1.6 um wide because its tie needs 0.62 um of 
      - Length (y)
    * - NWell ring, outer edge (isolbox w and l in the benches)
      - 6.17 um
-     - 72.44 um
+     - 78.04 um
    * - nBuLay
      - 5.37 um
-     - 71.64 um
-   * - Hole (the isolated p-well)
+     - 77.24 um
+   * - Pocket (one isolated p-well a reset)
      - 2.97 um
-     - 69.24 um
+     - 2.04 um
 
 Each reset has a p-tap of the well 0.3 um to the left of its vrst diffusion, with its own pSD,
 so no p+ touches an n+ of the reset. Magic would join abutting n+ and p+ through the silicide and
-put pix on vpw. The taps tie the well to the vpw line on the ring's tie, and every N+ in the
-well lies within 1 um of one (LU.b asks for 20 um).
+put pix on vpw. The taps tie each pocket to the vpw line on the ring's tie, and every N+ in a
+pocket lies within 1 um of its tap (LU.b asks for 20 um).
 
 The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 um long. Magic
 extracts it as as = 0.102 pm2 and ps = 1.28 um, the kit default that the schematic's dark figure
@@ -141,8 +151,9 @@ Checks
 ------
 
 The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, review/twopixel.toml) holds two signal
-pixels in one isolated well. ``make twopixel`` runs the kit's DRC and LVS on it, and LVS holds the
-bulk of both resets to vpw. The extracted netlist (build/extracted/twopixel.spice) was read as
+pixels in two pockets of one isolated well, drawn by the same code as the core. ``make twopixel``
+runs the kit's DRC and LVS on it, and LVS holds the bulk of both resets to vpw. It was run with
+the pockets before the core was redrawn with them. The extracted netlist (build/extracted/twopixel.spice) was read as
 well. It gave:
 
 .. list-table::
@@ -161,8 +172,8 @@ well. It gave:
    * - core
      - 0 errors
      - match
-     - all thirteen on vpw
-     - 6364.5 um2
+     - all fourteen on vpw
+     - 6483.6 um2
 
 In the extracted core the followers are all w = 4 um, l = 0.4 um fingers with the same source
 and drain areas, the signal and the reference alike. The dark bench finds the reset of pixel 3 in
