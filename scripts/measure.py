@@ -314,23 +314,33 @@ def post_offset(folder, scenario="frames"):
     print(f"offset_p0_less_rest_mv = {offsets[0] - sum(offsets[k] for k in range(1, 10)) / 9:.4f}")
 
 
-def post_startup(folder):
+SUPPLY_ORDERS = ("analog_first", "digital_first")
+SHIFTER_CASES = tuple(f"{state}_{order}" for state in ("low", "high") for order in SUPPLY_ORDERS)
+
+
+def post_startup(folder, cases=SUPPLY_ORDERS):
     worst = 0.0
-    for order in ("analog_first", "digital_first"):
-        setup = settings(folder / f"setup_{order}.txt")
+    for case in cases:
+        setup = settings(folder / f"setup_{case}.txt")
         columns = [name for name in setup if name.startswith("low_") or name.startswith("high_")]
         names = sorted({name.split("_", 1)[1] for name in columns})
-        data = table(folder / f"startup_{order}.txt", ["time", *names])
+        if not names or "supplies_up" not in setup:
+            raise MeasureError(f"setup_{case}.txt names no bands or no supplies_up")
+        unpaired = [f"{side}_{name}" for name in names for side in ("low", "high") if f"{side}_{name}" not in setup]
+        if unpaired:
+            raise MeasureError(f"setup_{case}.txt has no {', '.join(unpaired)}")
+        data = table(folder / f"startup_{case}.txt", ["time", *names])
         bands = {name: (data[name], setup[f"low_{name}"], setup[f"high_{name}"]) for name in names}
         value = startup_time(data["time"], bands, setup["supplies_up"])
-        print(f"startup_{order}_us = {value * 1e6:.3f}")
+        print(f"startup_{case}_us = {value * 1e6:.3f}")
         worst = max(worst, value)
     print(f"startup_us = {worst * 1e6:.3f}")
 
 
 POSTS = {"readout": post_readout, "gain": post_gain, "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
          "settle": post_settle, "offset": post_offset,
-         "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup}
+         "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
+         "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}
 
 
 def run_post(post):

@@ -196,3 +196,74 @@ def test_table_refuses_garbled_and_missing(tmp_path):
     path.write_text("time out\n0 1\n1e-9 2\n")
     with pytest.raises(measure.MeasureError):
         measure.table(path, ["time", "vcm"])
+
+
+# LEVEL SHIFTER START-UP
+
+SUPPLY = 3.3
+
+
+def shifter_case(folder, case, out, outb, state):
+    """Files as the start-up deck writes them, with the bands of the input's state."""
+    low, high = (-1, 0.1 * SUPPLY), (0.9 * SUPPLY, 10)
+    bands = {"out": high, "outb": low} if state == "high" else {"out": low, "outb": high}
+    lines = ["supplies_up 7.8E-06"] + [f"{side}_{name} {bands[name][index]}"
+                                       for name in ("out", "outb") for index, side in enumerate(("low", "high"))]
+    (folder / f"setup_{case}.txt").write_text("\n".join(lines) + "\n")
+    time = np.linspace(0, 30e-6, 3001)
+    rows = [" time out outb"] + [f" {t:.6e} {a:.6e} {b:.6e}" for t, a, b in zip(time, out(time), outb(time))]
+    (folder / f"startup_{case}.txt").write_text("\n".join(rows) + "\n")
+
+
+def step(at, before, after):
+    return lambda time: np.where(time < at, before, after)
+
+
+def shifter_folder(folder, late=9.0e-6):
+    # input high, analog first: out rises and outb falls only at `late`, all others at 7 us
+    for case in measure.SHIFTER_CASES:
+        state = case.split("_")[0]
+        at = late if case == "high_analog_first" else 7e-6
+        high, low = step(at, 0.0, SUPPLY), step(at, SUPPLY, 0.0)
+        out, outb = (high, low) if state == "high" else (low, high)
+        shifter_case(folder, case, out, outb, state)
+
+
+def test_shifter_startup_is_the_latest_case(tmp_path, capsys):
+    shifter_folder(tmp_path)
+    measure.post_startup(tmp_path, measure.SHIFTER_CASES)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["startup_us"]) == pytest.approx(1.2, abs=0.02)
+    assert float(printed["startup_high_analog_first_us"]) == pytest.approx(1.2, abs=0.02)
+    assert float(printed["startup_low_digital_first_us"]) == 0.0
+    assert len(printed) == 5
+
+
+def test_shifter_output_on_the_wrong_rail_fails(tmp_path):
+    shifter_folder(tmp_path)
+    # input high, but outb ends high and out low, as if the latch had kept the wrong state
+    shifter_case(tmp_path, "high_digital_first", step(7e-6, SUPPLY, 0.0), step(7e-6, 0.0, SUPPLY), "high")
+    with pytest.raises(measure.MeasureError, match="outb? is still outside"):
+        measure.post_startup(tmp_path, measure.SHIFTER_CASES)
+
+
+def test_shifter_startup_fails_on_missing_or_garbled_files(tmp_path, monkeypatch):
+    shifter_folder(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "level_shifter_startup"]) == 0
+
+    (tmp_path / "startup_low_digital_first.txt").unlink()
+    assert measure.main(["measure.py", "level_shifter_startup"]) == 1
+
+    shifter_folder(tmp_path)
+    (tmp_path / "setup_high_digital_first.txt").write_text("supplies_up 7.8E-06\nlow_out 2.97\n")
+    with pytest.raises(measure.MeasureError, match="high_out"):
+        measure.post_startup(tmp_path, measure.SHIFTER_CASES)
+
+    (tmp_path / "setup_high_digital_first.txt").write_text("supplies_up\n")
+    assert measure.main(["measure.py", "level_shifter_startup"]) == 1
+
+    shifter_folder(tmp_path)
+    path = tmp_path / "startup_low_analog_first.txt"
+    path.write_text(path.read_text().replace("3.300000e+00", "nan", 1))
+    assert measure.main(["measure.py", "level_shifter_startup"]) == 1
