@@ -234,6 +234,17 @@ def post_gain(folder):
     reset_level = value_at(data["time"], data["supply"], slots[1]["sample"]) - value_at(data["time"], data["column"], slots[1]["sample"])
     print(f"column_source_vds_v = {reset_level:.4f}")
 
+def post_amplifier_gain(folder):
+    data = table(folder / "amplifier_gain.txt", ["time", "out", "column", "reference"])
+    setup = settings(folder / "amplifier_gain_setup.txt")
+    missing = [name for name in ("clamp", "sample") if name not in setup]
+    if missing:
+        raise MeasureError(f"{folder / 'amplifier_gain_setup.txt'} has no {', '.join(missing)}")
+    change = steps(data, setup)
+    print(f"column_step_mv = {(change['column'] - change['reference']) * 1e3:.3f}")
+    print(f"gain_10x = {closed_loop_gain(change):.4f}")
+
+
 def readout_reads(folder):
     """The readout bench's valid reads, judged, with its photocurrents and frame length."""
     data = table(folder / "readout.txt", ["time", "out", "vcm", "sample", "valid", "gain",
@@ -328,7 +339,7 @@ def post_startup(folder):
     print(f"startup_us = {worst * 1e6:.3f}")
 
 
-POSTS = {"readout": post_readout, "gain": post_gain, "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
+POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_amplifier_gain, "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
          "settle": post_settle, "offset": post_offset,
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup}
 

@@ -29,15 +29,4 @@ xloadcasc out vbpc loadmid vdda sg13_hv_pmos w=300u l=0.5u ng=30
 xrzero stage1 zero vss rppd w=1u l=5.5u
 xccomp zero out cap_cmim w=36.5u l=36.5u
 
-* WIRE LOADS
-* Plate estimates from the kit's metal5 and top-metal capacitance to substrate
-xccomp_bottom out vss cparasitic c=17f
-xccomp_top zero vss cparasitic c=3f
-xcstage1 stage1 vss cparasitic c=10f
-xcmirror mirror vss cparasitic c=5f
-xctail tail vss cparasitic c=40f        ; input pair n-well to substrate
-xcout out vss cparasitic c=20f
-xcinp inp vss cparasitic c=5f
-xcinn inn vss cparasitic c=5f
-
 .ends ota

@@ -184,6 +184,52 @@ def test_startup_takes_the_latest_signal_in_either_order():
     assert first == second == pytest.approx(5e-6, abs=2e-8)
 
 
+# AMPLIFIER GAIN
+
+def amplifier_case(folder, out_step=-0.5, setup="clamp 4e-06\nsample 5.7e-06\n"):
+    # A 50 mV step on the signal column at 4.1 us; OUT moves by out_step. Both inputs move by
+    # 30 mV during autozero, which must not count.
+    time = np.linspace(0, 6e-6, 601)
+    common = np.where(time < 2e-6, 0.0, 0.03)
+    column = 2.2 + common + np.where(time < 4.1e-6, 0.0, 0.05)
+    reference = 2.2 + common
+    out = 1.5 + 0.002 * (time > 2e-6) + out_step * np.clip((time - 4.1e-6) / 0.3e-6, 0, 1)
+    rows = "\n".join(f"{t:.6e} {o:.6e} {c:.6e} {r:.6e}" for t, o, c, r in zip(time, out, column, reference))
+    (folder / "amplifier_gain.txt").write_text("time out column reference\n" + rows + "\n")
+    if setup is not None:
+        (folder / "amplifier_gain_setup.txt").write_text(setup)
+
+
+def test_amplifier_gain_of_a_known_step(tmp_path, capsys, monkeypatch):
+    amplifier_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "amplifier_gain"]) == 0
+    printed = capsys.readouterr().out
+    assert "column_step_mv = 50.000\n" in printed
+    assert "gain_10x = 10.0000\n" in printed
+
+
+def test_amplifier_gain_keeps_its_sign(tmp_path, capsys, monkeypatch):
+    # OUT rising with the column is a gain of -10, never +10
+    amplifier_case(tmp_path, out_step=0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "amplifier_gain"]) == 0
+    assert "gain_10x = -10.0000\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("setup", [None, "clamp 4e-06\n", "clamp 4e-06\nsample soon\n", "clamp 4e-06\nsample 9e-06\n"])
+def test_amplifier_gain_fails_on_bad_input(setup, tmp_path, monkeypatch):
+    amplifier_case(tmp_path, setup=setup)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "amplifier_gain"]) == 1
+
+
+def test_amplifier_gain_fails_without_a_table(tmp_path, monkeypatch):
+    (tmp_path / "amplifier_gain_setup.txt").write_text("clamp 4e-06\nsample 5.7e-06\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "amplifier_gain"]) == 1
+
+
 # FILES
 
 def test_table_refuses_garbled_and_missing(tmp_path):
