@@ -62,7 +62,9 @@ rhold_inp xdut.xamplifier.inp vcm 1g
 .nodeset v(xdut.xamplifier.inn)=1.5 v(xdut.xamplifier.inp)=1.5 v(out)=1.5
 
 * CAPACITANCE PROBES
-* One unit capacitor and the plate and wire estimates at inn, at the corner's cap setting
+* One unit capacitor and a wiring load at inn, at the corner's cap setting. The drawn amplifier
+* extracts about 125 fF of wiring on inn. The probe keeps 35 fF, which leaves the autozero kT/C
+* on the high side.
 vunit_probe unit_probe 0 dc 0 ac 1
 xunit_probe unit_probe 0 cap_cmim w=11.5u l=11.5u
 vwire_probe wire_probe 0 dc 0 ac 1

@@ -110,9 +110,9 @@ let loop10 = -1/(1-1/(2*(ac1.i10*v(otainn10)-ac1.v10*i(vprobe10))+ac1.v10+i(vpro
 let magaz = db(loopaz)
 let mag1 = db(loop1)
 let mag10 = db(loop10)
-let phaseaz = 180/pi*cph(loopaz)
-let phase1 = 180/pi*cph(loop1)
-let phase10 = 180/pi*cph(loop10)
+let phaseaz = 180/pi*ph(loopaz)
+let phase1 = 180/pi*ph(loop1)
+let phase10 = 180/pi*ph(loop10)
 
 meas ac ugf_az_hz when magaz=0 fall=1
 meas ac ugf_1x_hz when mag1=0 fall=1

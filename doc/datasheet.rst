@@ -149,7 +149,7 @@ Interface levels
    * - VDDD
      - 1.08 to 1.32 V
    * - VRST
-     - 1.55 V, source impedance at most 1 kohm, noise at most 50 uVrms from 1 kHz to 8 MHz, drift at
+     - 1.55 V within 10 mV, source impedance at most 1 kohm, noise at most 50 uVrms from 1 kHz to 8 MHz, drift at
        most 0.1 mV over one frame. It needs 20 pF of decoupling to VSS at the channel.
    * - VPW
      - 1.2 V within 20 mV, source impedance at most 10 kohm. It must never rise above the lowest
@@ -160,7 +160,7 @@ Interface levels
    * - IBIAS
      - 10 uA
    * - Pixel node
-     - 1.55 V after reset, 1.244 V at 1x full scale, never below 1.22 V in range
+     - VRST after reset, 1.244 V at 1x full scale, never below 1.22 V in range
    * - OUT
      - 1.5 V after autozero, falls with light. Full scale is 1.0 V at 10x and 0.3 V at 1x.
 

@@ -14,6 +14,9 @@ TOPMETAL2 = (134, 0)
 
 # CAPACITOR ARRAY
 UNIT = 11.5  # 200 fF cap_cmim
+# Both Cf units are drawn 5 fF small, which their extracted wiring on out (vcm) and extra (extraref)
+# makes up at 10x. At full size the gain came out 2.6% low.
+CF_UNIT = 11.35
 PLATE = 0.6  # Metal5 around the MIM (MIM.c)
 PLATE_BELOW = 1.4  # room under the plate for the bottom plate's via stack
 PITCH_X = 13.6
@@ -90,12 +93,13 @@ class Frame:
 
 # CAPACITORS
 
-def unit_plates(sheet, x0, y0):
-    """MIM, its Metal5 bottom plate and its TopMetal1 top plate with the Vmim grid."""
-    sheet.box(MIM, x0, y0, x0 + UNIT, y0 + UNIT)
+def unit_plates(sheet, x0, y0, size=UNIT):
+    """MIM, its Metal5 bottom plate and its TopMetal1 top plate with the Vmim grid. The bottom plate
+    keeps the full unit's outline whatever the MIM's size."""
+    sheet.box(MIM, x0, y0, x0 + size, y0 + size)
     sheet.box(METAL5, x0 - PLATE, y0 - PLATE_BELOW, x0 + UNIT + PLATE, y0 + UNIT + PLATE)
-    sheet.box(TOPMETAL1, x0 + 0.36, y0 + 0.36, x0 + UNIT - 0.36, y0 + UNIT - 0.36)
-    steps = int((UNIT - 2 * 0.78 - 0.42) / 1.26 + 1e-6) + 1
+    sheet.box(TOPMETAL1, x0 + 0.36, y0 + 0.36, x0 + size - 0.36, y0 + size - 0.36)
+    steps = int((size - 2 * 0.78 - 0.42) / 1.26 + 1e-6) + 1
     for i in range(steps):
         for j in range(steps):
             sheet.box(VMIM, x0 + 0.78 + i * 1.26, y0 + 0.78 + j * 1.26, x0 + 1.2 + i * 1.26, y0 + 1.2 + j * 1.26)
@@ -133,8 +137,8 @@ def array(sheet):
     for c in range(COLUMNS + 2):
         for r in range(ROWS + 2):
             x0, y0 = unit_origin(c, r)
-            unit_plates(sheet, x0, y0)
             k, row = c - 1, r - 1
+            unit_plates(sheet, x0, y0, CF_UNIT if roles.get((k, row), (None, None))[1] == "cf" else UNIT)
             if (k, row) not in roles:
                 # dummy: bottom plate onto the vss plane below it
                 sheet.via(VIA4, x0 + UNIT / 2, y0 - 0.75, count=4)
@@ -412,38 +416,9 @@ def draw():
     return sheet.cell
 
 
-def picture(cell, path):
-    """Top view of the main layers, small enough for the datasheet."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    styles = [(NWELL, "#c8e6c9", 1.0), (ACTIV, "#66bb6a", 1.0), (PSD, "#ffab91", 0.35), (POLY, "#e53935", 1.0),
-              (METAL1, "#1e88e5", 0.45), (METAL2, "#8e24aa", 0.35), (METAL3, "#00897b", 0.35), (METAL4, "#546e7a", 0.12),
-              (MIM, "#ffb300", 0.3), (TOPMETAL1, "#6d4c41", 0.2), (TOPMETAL2, "#37474f", 0.35)]
-    figure, axes = plt.subplots(figsize=(5.0, 6.2), dpi=100)
-    for layer, colour, alpha in styles:
-        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("amplifier: capacitor array, switches and OTA")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "made by layout/amplifier.py"})
-
-
 def main():
-    cell = draw()
-    library = gdstk.Library("amplifier", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    out = pathlib.Path("build/gds/amplifier.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    picture(cell, pathlib.Path(__file__).with_name("amplifier.png"))
+    column.write(draw(), __file__, "amplifier: capacitor array, switches and OTA", (5.0, 6.2),
+                 [NWELL, ACTIV, PSD, POLY, METAL1, METAL2, METAL3, METAL4, MIM, TOPMETAL1, TOPMETAL2])
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import pathlib
+
 import gdstk
 
 GRID = 0.005
@@ -330,3 +332,45 @@ def column(sheet, rows, lines, shield=True):
         for index in range(len(rows)):
             sheet.via(VIA3, (vss_left + vss_right) / 2, index * PITCH + 0.5)
     return low, height
+
+
+# OUTPUT
+# colour and opacity of each layer in the pictures
+STYLE = {NWELL: ("#c8e6c9", 1.0), NBULAY: ("#fff59d", 0.6), ACTIV: ("#66bb6a", 1.0), PSD: ("#ffab91", 0.35),
+         POLY: ("#e53935", 1.0), METAL1: ("#1e88e5", 0.45), METAL2: ("#8e24aa", 0.35), METAL3: ("#00897b", 0.35),
+         METAL4: ("#546e7a", 0.18), MIM: ("#ffb300", 0.3), TOPMETAL1: ("#6d4c41", 0.2), (134, 0): ("#37474f", 0.35)}
+
+
+def picture(cell, path, title, size, layers, script):
+    """Top view of the given layers, small enough for the datasheet."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    figure, axes = plt.subplots(figsize=size, dpi=100)
+    for layer in layers:
+        colour, alpha = STYLE[layer]
+        shapes = [polygon.points for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    margin = 0.02 * max(x1 - x0, y1 - y0)
+    axes.set_xlim(x0 - margin, x1 + margin)
+    axes.set_ylim(y0 - margin, y1 + margin)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Description": f"made by {script}"})
+    plt.close(figure)
+
+
+def write(cell, script, title, size, layers):
+    """build/gds/CELL.gds, and the committed picture CELL.png beside the script."""
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell)
+    out = pathlib.Path("build/gds") / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    script = pathlib.Path(script)
+    picture(cell, script.with_name(f"{cell.name}.png"), title, size, layers, f"layout/{script.name}")

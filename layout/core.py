@@ -1,8 +1,6 @@
 import pathlib
 import sys
 
-import gdstk
-
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import column  # noqa: E402
 from column import (ACTIV, CONT, CUT, EXTBLOCK, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, POLY,  # noqa: E402
@@ -263,39 +261,9 @@ def draw():
     return sheet.cell
 
 
-def picture(cell, path):
-    """Top view of the main layers, small enough for the datasheet."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    styles = [(NWELL, "#c8e6c9", 1.0), (column.NBULAY, "#fff59d", 0.6), (ACTIV, "#66bb6a", 1.0), (PSD, "#ffab91", 0.35),
-              (POLY, "#e53935", 1.0), (METAL1, "#1e88e5", 0.45), (METAL2, "#8e24aa", 0.35), (METAL3, "#00897b", 0.35),
-              (METAL4, "#546e7a", 0.18), (MIM, "#ffb300", 0.3), (TOPMETAL1, "#6d4c41", 0.2)]
-    figure, axes = plt.subplots(figsize=(5.0, 6.4), dpi=100)
-    for layer, colour, alpha in styles:
-        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("core: pixel column, column bias and decoupling")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "made by layout/core.py"})
-
-
 def main():
-    # the GDS, and the committed picture layout/core.png made from the same cell
-    cell = draw()
-    library = gdstk.Library("core", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    out = pathlib.Path("build/gds/core.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    picture(cell, pathlib.Path(__file__).with_name("core.png"))
+    column.write(draw(), __file__, "core: pixel column, column bias and decoupling", (5.0, 6.4),
+                 [NWELL, column.NBULAY, ACTIV, PSD, POLY, METAL1, METAL2, METAL3, METAL4, MIM, TOPMETAL1])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 import pathlib
 import sys
 
-import gdstk
-
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import column  # noqa: E402
 from column import ACTIV, CONT, CUT, METAL1, METAL2, NWELL, POLY, PSD, THICKOX, VIA, VIA1  # noqa: E402
@@ -190,37 +188,8 @@ def draw():
     return sheet.cell
 
 
-def picture(cell, path):
-    """Top view of the main layers for the datasheet."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    styles = [(NWELL, "#c8e6c9", 1.0), (ACTIV, "#66bb6a", 1.0), (PSD, "#ffab91", 0.35), (POLY, "#e53935", 1.0),
-              (METAL1, "#1e88e5", 0.45), (METAL2, "#8e24aa", 0.35)]
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for layer, colour, alpha in styles:
-        shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 0.5, x1 + 0.5)
-    axes.set_ylim(y0 - 0.5, y1 + 0.5)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("level_shifter")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "made by layout/level_shifter.py"})
-
-
 def main():
-    cell = draw()
-    library = gdstk.Library("level_shifter", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    out = pathlib.Path("build/gds/level_shifter.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    picture(cell, pathlib.Path(__file__).with_name("level_shifter.png"))
+    column.write(draw(), __file__, "level_shifter", (5.0, 3.2), [NWELL, ACTIV, PSD, POLY, METAL1, METAL2])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 import pathlib
 import sys
 
-import gdstk
-
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 import column  # noqa: E402
 from column import (ACTIV, CONT, CUT, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, POLY, POLYRES,  # noqa: E402
@@ -415,47 +413,3 @@ def draw(sheet, x0, y0):
                                                      y0 + y + M4_PAD / 2)) for x, y in stacks]
     return {"box": (x0, y0, column.snap(x0 + WIDTH), column.snap(y0 + HEIGHT)), "pins": pins, "vss": vss,
             "metal4": metal4}
-
-
-def picture(cell, path):
-    """Top view of the main layers for the datasheet."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
-
-    styles = [(NWELL, "#c8e6c9", 1.0), (ACTIV, "#66bb6a", 1.0), (PSD, "#ffab91", 0.35), (POLY, "#e53935", 1.0),
-              (METAL1, "#1e88e5", 0.45), (METAL2, "#8e24aa", 0.35), (METAL3, "#00897b", 0.35), (MIM, "#ffb300", 0.25)]
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
-    for layer, colour, alpha in styles:
-        shapes = [polygon.points for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    axes.set_xlim(x0 - 1, x1 + 1)
-    axes.set_ylim(y0 - 1, y1 + 1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("ota: input pair, mirror, driver, load and Miller capacitor")
-    figure.tight_layout()
-    figure.savefig(path, metadata={"Description": "made by layout/ota.py"})
-
-
-def main():
-    sheet = column.Sheet("ota")
-    placed = draw(sheet, 0.0, 0.0)
-    for name, (x, y) in placed["pins"].items():
-        if name != "vss":
-            sheet.label(METAL3, name, x, y)
-    for x, y in placed["vss"]:
-        sheet.label(METAL3, "vss", x, y)
-
-    library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
-    library.add(sheet.cell)
-    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ota.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    picture(sheet.cell, pathlib.Path(__file__).with_name("ota.png"))
-
-
-if __name__ == "__main__":
-    main()

@@ -41,7 +41,8 @@ xcin7 inn colsig cap_cmim w=11.5u l=11.5u
 xcin8 inn colsig cap_cmim w=11.5u l=11.5u
 xcin9 inn colsig cap_cmim w=11.5u l=11.5u
 xcin10 inn colsig cap_cmim w=11.5u l=11.5u
-xcf inn out cap_cmim w=11.5u l=11.5u
+* 5 fF under one unit, since its wiring on out and extra adds about 6 fF at 10x
+xcf inn out cap_cmim w=11.35u l=11.35u
 xcextra1 inn extra cap_cmim w=11.5u l=11.5u
 xcextra2 inn extra cap_cmim w=11.5u l=11.5u
 xcextra3 inn extra cap_cmim w=11.5u l=11.5u
@@ -63,7 +64,7 @@ xcinref7 inp colref cap_cmim w=11.5u l=11.5u
 xcinref8 inp colref cap_cmim w=11.5u l=11.5u
 xcinref9 inp colref cap_cmim w=11.5u l=11.5u
 xcinref10 inp colref cap_cmim w=11.5u l=11.5u
-xcfref inp vcm cap_cmim w=11.5u l=11.5u
+xcfref inp vcm cap_cmim w=11.35u l=11.35u
 xcextraref1 inp extraref cap_cmim w=11.5u l=11.5u
 xcextraref2 inp extraref cap_cmim w=11.5u l=11.5u
 xcextraref3 inp extraref cap_cmim w=11.5u l=11.5u

@@ -149,7 +149,7 @@ schematic. doc/layout.rst gives the floor plan and the isolated well.
 |---|---|
 | VDDA | 3.0 to 3.6 V |
 | VDDD | 1.08 to 1.32 V |
-| VRST | 1.55 V, source impedance up to 1 kohm, noise at most 50 uVrms from 1 kHz to 8 MHz, drift at most 0.1 mV over one frame |
+| VRST | 1.55 V within 10 mV, source impedance up to 1 kohm, noise at most 50 uVrms from 1 kHz to 8 MHz, drift at most 0.1 mV over one frame |
 | VPW | 1.2 V within 20 mV, source impedance up to 10 kohm, never above the lowest pixel level (1.22 V) |
 | VCM | 1.5 V, source impedance up to 1 kohm |
 | IBIAS | 10 uA sunk by the chip's bias generator |
