@@ -38,8 +38,9 @@ typical corner, in the run named in the README's results table.
      - serious
      - The margin is measured in the autozero loop as wired. The az switches are at most 1 kohm at
        the slow corner (428 ohm at typical).
-     - stability: loop gain broken at the OTA's inn pin, with the switch, Cin, the selected pixel
-       and column_bias in place, in autozero, 1x and 10x. Worst of the three is the autozero
+     - stability: loop gain broken at the gate of the drawn input device on inn (benches/stability.py
+       moves that gate to a port of its own in the extracted amplifier), with the switch, Cin, the
+       selected pixel and column_bias in place, in autozero, 1x and 10x. Worst of the three is the autozero
        loop. Slow and fast corners run in CI.
    * - 3
      - The signal and reference steps use VRST at releases a frame apart. A reset draws up to
@@ -209,3 +210,67 @@ typical corner, in the run named in the README's results table.
      - serious
      - offset_reference_dark, as in row 5.
      - CI at every corner.
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read as at a design review: a clean-clone run of its main job, the
+extracted core's netlist, the readout, dark and model benches' outputs, and runs that its benches
+did not make. The findings S1 to S5 below were repaired while the amplifier and the level shifter
+were drawn. L1 was found while the level shifter was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - S1
+     - ``make readout`` stopped on a fresh clone, because the core's layout was not built.
+     - serious
+     - ``make readout`` builds every layout that it simulates (``make layout``).
+     - {{S1}}
+   * - S2
+     - Pixel 9's select line ran 50 aF from pdref, and its edges fell inside the reference's
+       7-cycle integration, so pixels 9 and 0 read +0.40 and -0.40 mV at the column against
+       pixels 1 to 8.
+     - minor
+     - A dummy pixel with its select on vss and its reset on sits between pixel 9 and the
+       reference.
+     - {{S2}}
+   * - S3
+     - VRST had no tolerance, and the dark bench held the node at exactly 1.55 V. The pix junction
+       leaks more with every mV above that.
+     - serious
+     - VRST is 1.55 V within 10 mV in the README and the datasheet. The dark bench holds VRST and
+       the node at 1.56 V, the top of the range.
+     - {{S3}}
+   * - S4
+     - build/readout.png, the transfer curve and some captions said "schematic" for runs whose core
+       was extracted.
+     - minor
+     - Every plot and caption names what was simulated.
+     - The readout plot, the transfer curve, the datasheet's captions and its characteristics
+       table name the extracted core, amplifier and level shifters. Read in full after the change.
+   * - S5
+     - An overexposed pixel forward biases its reset's pix diffusion into the shared well, which
+       then injects into the other pixels' pix diffusions as a lateral NPN. The kit has no model of
+       it, and 1e-6 of a 50 nA clamp current fills a neighbour's 10x range in a 1 s frame.
+     - serious, no model
+     - Every reset sits in a pocket of its own, the pockets separated by NWell strips on vpw over
+       the common nBuLay, each with its own p-tap beside (never touching) its reset.
+     - {{S5}}
+   * - L1
+     - With VDDA up and VDDD still off, the level shifter's input inverter is unpowered, both
+       latch pull-downs are off and q floats near mid-rail, so the output inverter conducts. Two
+       shifters draw 0.20 mA (slow) to 0.51 mA (fast) from VDDA, on the schematic and on the
+       extracted cell alike, about 2.4 to 6 mA for the 24 of the channel, until VDDD ramps.
+     - minor
+     - Not fixed. The datasheet asks for VDDD no later than VDDA and states the current. A fix
+       needs a latch that powers up in a known state, which changes its sizes.
+     - Open. The channel's start-up bench ramps VDDD 5 us after VDDA in one of its orders and
+       meets the start-up row, and the current is not judged by any row.
+

@@ -92,9 +92,11 @@ so no p+ touches an n+ of the reset. Magic would join abutting n+ and p+ through
 put pix on vpw. The taps tie each pocket to the vpw line on the ring's tie, and every N+ in a
 pocket lies within 1 um of its tap (LU.b asks for 20 um).
 
-The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 um long. Magic
-extracts it as as = 0.102 pm2 and ps = 1.28 um, the kit default that the schematic's dark figure
-uses. Nothing else is drawn on pix but the follower's gate and the wire between them.
+The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 um long, with its
+two far corners cut 0.04 um at 45 degrees (the contact keeps its 0.07 um enclosure). Magic
+extracts it as 0.1004 pm2 and 1.23 um, against the kit default of 0.102 pm2 and 1.28 um that the
+schematic uses. Most of the junction's leakage goes with its perimeter, so the cut lowers the dark
+drift by about 3% (design failures, section Dark drift at the top of VRST's range). Nothing else is drawn on pix but the follower's gate and the wire between them.
 
 That wire is a short Metal2 run from the reset's source to the follower's gate strap, with a vss
 Metal2 shield between it and the sel line below. rst and sel swing a full VDDA at every edge, and

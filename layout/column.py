@@ -101,6 +101,7 @@ TAP_X = HOLE_LEFT + 0.62
 RESET_X = TAP_X + 0.6  # left edge of the reset's active
 RESET_LENGTH = 0.45
 SIDE = 0.34  # contacted diffusion beside a gate: 0.07 + 0.16 + 0.11
+PIX_CORNER = 0.04  # far corners of the pix diffusion cut at 45 degrees
 HOLE_RIGHT = RESET_X + 2 * SIDE + RESET_LENGTH + 0.62
 RING_RIGHT = HOLE_RIGHT + RING
 NBL_INSET = 0.4  # nBuLay edge inside the ring's outer edge, as in the kit's isolbox
@@ -137,7 +138,10 @@ def reset(sheet, y):
     gate = x0 + SIDE
     pix = gate + RESET_LENGTH
     bottom, top = y + RESET_Y[0], y + RESET_Y[1]
-    sheet.box(ACTIV, x0, bottom, pix + SIDE, top)
+    right, cut = snap(pix + SIDE), PIX_CORNER
+    sheet.cell.add(gdstk.Polygon([(x0, snap(bottom)), (right - cut, snap(bottom)), (right, snap(bottom) + cut),
+                                  (right, snap(top) - cut), (right - cut, snap(top)), (x0, snap(top))],
+                                 layer=ACTIV[0], datatype=ACTIV[1]))
     sheet.square(CONT, x0 + 0.15, y + PIX_Y, CUT)
     sheet.square(CONT, pix + 0.19, y + PIX_Y, CUT)
 
