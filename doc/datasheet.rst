@@ -164,6 +164,10 @@ Interface levels
    * - OUT
      - 1.5 V after autozero, falls with light. Full scale is 1.0 V at 10x and 0.3 V at 1x.
 
+VDDD must come up no later than VDDA. With VDDA up and VDDD off, every level shifter draws 0.10
+to 0.26 mA from VDDA (2.4 to 6 mA for the 24 of the channel, schematic and extracted cell alike)
+until VDDD ramps, because its latch has no defined state then.
+
 VPW may come up before or after VDDA. With VPW up first, the pixel junctions of the unpowered
 pixels draw a peak of 32 uA from VPW for about 0.3 us (schematic, design review run startup_vpw).
 With VPW left open the well floats towards VSS and the dark drift rises to 7.06 mV/s at 85 C
@@ -203,15 +207,26 @@ In the idle, pixel 0 stays selected and the reference stays reset until 7 cycles
 of slot 0, so the reference integrates exactly 7 cycles before every clamp. A converter samples OUT
 on the rising edge of SAMPLE and takes PIXEL[3:0] and VALID with it.
 
+Overexposed pixels
+------------------
+
+An overexposed pixel falls until its reset's pix diffusion is forward biased into its pocket of
+the reset well, and VPW then carries its photocurrent. That diffusion is the emitter of a lateral
+NPN, and the kit models no bipolar action, so no simulation shows what its neighbours collect.
+Every reset sits in a pocket of its own, separated from the next by NWell on VPW over the common
+nBuLay, so that injected electrons meet n-type silicon on VPW before another pixel's diffusion.
+Reads of a neighbour of an overexposed pixel are specified only with this guard, and the injection
+itself is not modelled. The channel is sensitive to it: {{INJECTION}}
+
 Electrical characteristics
 --------------------------
 
 The corners are tt (typical process, 3.3 V, 27 C, VDDD 1.2 V), slow (ss, 3.0 V, -40 C, VDDD
 1.08 V, worst-case passives) and fast (ff, 3.6 V, 85 C, VDDD 1.32 V, best-case passives). The dark
-drift is taken at 85 C at every corner. Every limit is the specification's. The source says what
-was simulated: the core extracted from its layout, with the amplifier, the feedback network and
-the level shifters as schematic, or the model against those transistors, or the sequencer's RTL
-and flow.
+drift is taken at 85 C at every corner, with the pixel node and VRST at the top of VRST's range
+(1.56 V). Every limit is the specification's. The source says what was simulated: the core, the
+amplifier and the level shifters extracted from their layouts, with the top-level wiring and
+decoupling as estimates, or the model against those transistors, or the sequencer's RTL and flow.
 
 .. characteristics begin
 .. Typed out by scripts/characteristics.py from the values of the CI run of commit ab0b704 (.ci/run in a clean clone).
@@ -421,8 +436,8 @@ Curves
 
 .. figure:: transfer.png
 
-   Output against photocurrent at 10x and 1x at tt, transistors (extracted core with the amplifier
-   as schematic) and model, made by ``make transfer``.
+   Output against photocurrent at 10x and 1x at tt, transistors (extracted core, amplifier and
+   level shifters) and model, made by ``make transfer``.
 
 .. figure:: dark_sweep.png
 
@@ -440,5 +455,16 @@ Curves
 
 .. figure:: ../layout/core.png
 
-   The drawn core: ten pixels, the reference pixel and a dummy at each end in one column, the
-   isolated p-well of the resets, and the column bias. Made by ``make layout``.
+   The drawn core: ten pixels, the reference pixel, a dummy at each end and one between pixel 9
+   and the reference in one column, the pockets of the reset well, and the column bias. Made by
+   ``make layout``.
+
+.. figure:: ../layout/amplifier.png
+
+   The drawn amplifier: the capacitor array in its ring of dummies, the autozero and gain
+   switches of both sides mirrored about the inn and inp channel, and the OTA. Made by
+   ``make layout``.
+
+.. figure:: ../layout/level_shifter.png
+
+   The drawn level shifter, of which the channel holds 24. Made by ``make layout``.

@@ -220,3 +220,70 @@ time seen there, and at least 5 minutes (offset 10 minutes, reference-dark offse
 readout 40, flow 25, the short benches 5 to 8). They guard against a hung run only; no figure
 depends on them. The clean-clone CI run of 8f5b83e, with these time-outs, passed in 35 minutes;
 its slowest offset sample took 227 s and the reference-dark offset at slow 413 s.
+
+Dark drift at the top of VRST's range
+-------------------------------------
+
+The dark bench held the node at exactly 1.55 V, while VRST may sit 10 mV higher. Held at 1.56 V,
+with VRST there too, the extracted core gave 1.886 mV/s at tt and 85 C (1.849 mV/s at 1.55 V), a
+margin of 0.11 mV/s. The bench now holds the top of the range. As a fifth attempt on the dark
+figure, the two far corners of the pix diffusion were cut 0.04 um at 45 degrees, the shape of
+attempt 3, now inside the well. Magic extracts 1.23 um of perimeter in place of 1.28 um, and the
+drift fell to 1.826, 1.861 and 1.81 mV/s at tt, slow and fast (``signoff sim signoff/core.toml dark
+--at temp=85`` on the extracted core with the cut). The cut is kept. No shape that the rules allow
+takes the perimeter further down, so the stretch row stays out of reach.
+
+Gain at 10x low on the extracted amplifier
+------------------------------------------
+
+With every unit drawn at 11.5 um, the channel's gain at 10x came out at 9.770, 9.791 and 9.744 at
+tt, slow and fast (``signoff sim signoff/ductreadout.toml gain`` with the drawn amplifier), 0.45%
+from the limit at fast. The extraction puts about 6 fF of wiring beside each Cf: 3.0 fF from out
+to inn and 3.1 fF from out to the extra plates, which sit on inn at 10x. That is 3% of Cf against
+the 1% that the plan budgets for parasitics on the Cf side. Both Cf units (signal and reference)
+are now drawn 11.35 um square, 5 fF under a unit, and the schematic says so. The channel's gain is
+then 10.016, 10.039 and 9.988, and the amplifier's own row gives 10.055 to 10.096.
+
+Two earlier drawings of the array missed in the extraction, before any simulation. With out
+beside colref only, out coupled 12.6 fF to colref and 1.9 fF to colsig. A mirrored bus order then
+put out beside extra, which added about 16 fF to Cf at 10x and brought the extracted ratio to 9.26.
+Every bus under the array now runs between vss lines, in an order mirrored about the middle. The
+signal side's Cf also had an extra unit beside it where the reference side's did not (3.9 fF from
+out to extra against 2.4 fF from vcm to extraref). Each Cf now has Cin above, below and beside it
+and the other side's Cf on its other side.
+
+Amplifier layout rules
+----------------------
+
+The first drawings of the amplifier failed three of the kit's rules. One Metal4 plane on vss over
+the whole cell was wider than 30 um and needed slits (Slt.c.M4), so it is cut into bands with
+1 um gaps under the middle of each row of units, joined at the left edge. pSD stood 0.3 um around
+the PMOS switches where 0.40 um is needed around thick-oxide gates (pSD.i1). The vss lines beside
+the inn and inp channel put their Via2 off the edge of the Metal2 shield (V2.c1).
+
+Phase margin printed past 360 degrees
+-------------------------------------
+
+On the extracted amplifier the stability bench printed 455.7 and 454.1 degrees for the 1x and 10x
+loops, because the continuous phase (cph) of the loop gain had gathered a whole turn below the
+crossover. The autozero loop, the worst, was right at 77.8 degrees. The bench now takes the
+principal phase (ph) at the crossover, and gives 95.7 and 94.1 degrees for the two loops.
+
+Level shifter layout
+--------------------
+
+After the NMOS row was compacted, the last reset drain and the pull-up's drain above it were joined
+only to each other and not to the q track, and LVS found ten nets against nine. A via to the q
+track joins them. The start-up figure of the level shifter alone is a few nanoseconds, since both
+outputs follow the later supply's ramp, and signoff refused 0.005 us against 10 us as a likely
+missing prefix. The bench lists the figure in as_printed.
+
+Level shifter current before VDDD
+---------------------------------
+
+With VDDA up and VDDD still off, the input inverter is unpowered, both latch pull-downs are off
+and q floats near mid-rail, so the outb inverter conducts. Two shifters draw 0.20 mA at slow,
+0.40 mA at tt and 0.51 mA at fast from VDDA, on the schematic as well as on the extracted cell,
+until VDDD ramps. This is not fixed, since a latch that powers up in a known state needs new
+sizes. The datasheet states the current and asks for VDDD no later than VDDA (design review, L1).
+

@@ -1,14 +1,20 @@
-Core layout
-===========
+Layout
+======
 
-The core is drawn by layout/core.py with gdstk, flat in one top cell ``core``, and written to
-build/gds/core.gds by ``make layout``. The same script writes the picture layout/core.png. The
-pixel column is drawn by layout/column.py, which the two-pixel test cell shares.
+Every analog block of the channel is drawn with gdstk, flat in one top cell a block, and written to
+build/gds/ by ``make layout``: the core by layout/core.py, the amplifier by layout/amplifier.py
+(with its OTA from layout/ota.py) and the level shifter by layout/level_shifter.py. Each script
+also writes the picture beside it. The pixel column is drawn by layout/column.py, which the
+two-pixel test cell shares. The channel's top level (the VRST and VCM decoupling, the output load
+and the wiring between the blocks) is not drawn, and its netlist keeps estimated wire loads.
+
+Core
+----
 
 .. image:: ../layout/core.png
 
 Floor plan
-----------
+~~~~~~~~~~
 
 The fourteen pixels sit at a pitch of 5.6 um in one column, drawn from the bottom as listed below.
 Every pixel is the same drawing in the same orientation, so the reference follower has the same
@@ -58,7 +64,7 @@ Across a pixel, from left to right:
 Metal4 on vss covers the column as a shield. It is tied to the vss line once a pixel.
 
 Isolated p-well
----------------
+~~~~~~~~~~~~~~~
 
 The fourteen resets sit in one NWell ring, with nBuLay under the hole and under the inner part of
 the ring. NWell strips 3.56 um wide cross the hole between pixels, down to the nBuLay, so every
@@ -107,7 +113,7 @@ to 43.2 dB on the extracted core. With the short run and the shield both couplin
 0.05 fF.
 
 Column bias
------------
+~~~~~~~~~~~
 
 The six 20 um PMOS are drawn as stacked units, each a mirror finger, a cascode finger, a shared
 drain, a cascode finger and a mirror finger, all 5 um wide, so a device is two units. The units
@@ -129,7 +135,7 @@ steps down to a Metal3 line to vbp or vbpc. Its bottom plate is tied to vdda thr
 plate's margin and a Metal4 strip.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +156,7 @@ Ports
      - Metal1 on the pin switch's drain
 
 Checks
-------
+~~~~~~
 
 The two-pixel cell (layout/twopixel.py, spice/twopixel.sp, review/twopixel.toml) holds two signal
 pixels in two pockets of one isolated well, drawn by the same code as the core. ``make twopixel``
@@ -182,3 +188,145 @@ and drain areas, the signal and the reference alike. The dark bench finds the re
 the extracted netlist by its nets, so signoff/core.toml judges dark_drift on the drawn core.
 ``make rules`` measures LU.b, the wide-metal spacings and NBL.d on the drawn core with the
 project's own script (layout/rules.py), and finds no violation.
+
+Amplifier
+---------
+
+.. image:: ../layout/amplifier.png
+
+The amplifier (spice/amplifier.sp) is one cell of 143.1 by 179.0 um. The capacitor array sits on
+top, the switches of both sides below it, mirrored about a channel that carries inn and inp
+down, and the OTA at the bottom.
+
+- The array holds 8 by 5 units of 11.5 um inside a ring of 30 dummy units whose plates are both on
+  vss. The columns alternate by side (reference, signal, reference, signal, signal, reference,
+  signal, reference), and both sides use the same pattern in their own four columns, so the
+  centroids of Cin and Cin' coincide. Each Cf has Cin above, below and beside it and the other
+  side's Cf on its other side, never an extra unit, because at 10x the extra plates sit on inn
+  and any coupling from out to them adds to Cf.
+- Both Cf units are drawn 11.35 um square, 5 fF under a unit, to make up for about 6 fF of wiring
+  beside them (design failures, section Gain at 10x low on the extracted amplifier).
+- Bottom plates (Metal5) are on the driven nodes and go down to Metal3 lines under each column
+  and to Metal2 buses under the array, every bus between vss lines. Top plates (TopMetal1) are
+  joined down each column. inn is gathered on a TopMetal1 bus and inp on a TopMetal2 bus, and both
+  come down the middle channel between vss lines, over a Metal4 vss plane, with no vdda or out
+  line beside or under them.
+- The input pair is two rows of twelve 5 um fingers in one NWell on the tail, drains ABBAAB over
+  BAABBA, with a dummy at each row end. The NMOS mirror is interdigitated (MOOM) with dummies.
+  The tail and the load share one PMOS active, and the Miller capacitor stands over the output
+  stage with its bottom plate on out and the rppd beside the driver.
+- Metal4 on vss covers the cell, cut into bands with 1 um slits (Slt.c.M4).
+
+The extracted netlist (build/extracted/amplifier.spice from ``signoff extract
+signoff/amplifier.toml amplifier``) was read pair by pair, by summing its wiring capacitors
+between each two nets. Both sides' capacitors extract exactly as drawn: ten Cin units, one Cf of
+11.35 um and nine extra units on each side, and the 30 dummies with both plates on vss. The input
+pair extracts as twelve 5 um fingers a side, each finger on the tail, and the mirror as four 4 um
+fingers.
+
+.. list-table:: Couplings into the amplifier's inputs, extracted (fF)
+   :header-rows: 1
+
+   * - From
+     - To inn
+     - To inp
+   * - vdda
+     - 0.86
+     - 0.84
+   * - out
+     - 3.12
+     - 0.31
+   * - vcm
+     - 0.13
+     - 2.97
+   * - tail (inside the input pair)
+     - 12.08
+     - 10.63
+   * - vss (shields and the Metal4 plane)
+     - 53.75
+     - 53.46
+   * - the other input
+     - 24.16
+     - 24.16
+
+VDDA reaches inn and inp alike, within 0.02 fF, so its ripple lands as a common mode that the
+pair rejects. Even alone, 0.86 fF puts 20 mV x 0.86 fF / 2.2 pF, about 8 uV, at the input. out
+couples to inn as vcm couples to inp, beside each side's own Cf, and both are part of the gain.
+
+.. list-table:: Plate parasitics of the column inputs, extracted (fF)
+   :header-rows: 1
+
+   * - To
+     - colsig
+     - colref
+   * - vss (bottom plates to the substrate and the shields)
+     - 209.25
+     - 216.06
+   * - own side's extra plates
+     - 11.76
+     - 11.90
+   * - other side's extra plates
+     - 3.46
+     - 4.39
+   * - the other column
+     - 8.18
+     - 8.18
+   * - out or vcm
+     - 3.42 (out), 1.19 (vcm)
+     - 0.57 (out), 1.64 (vcm)
+   * - all but its own top plate
+     - 238.1
+     - 243.6
+
+The two columns carry 238.1 and 243.6 fF of plate parasitics, which match within 2.3%. They load
+the followers and do not enter the gain. With the wiring of each side added to its units at 10x
+(the units at the kit's 1.5 fF/um2 and 40 aF/um, the extra plates on inn or inp), Cin/Cf is
+2026.9 / 201.3 = 10.07 on the signal side and 2026.8 / 200.4 = 10.11 on the reference side.
+
+Level shifter
+-------------
+
+.. image:: ../layout/level_shifter.png
+
+The level shifter is one cell of 15.49 by 7.24 um (112.15 um2), which the channel holds 24 times.
+The input inverter sits in its own NWell on vddd at the left, 1.8 um from the latch's NWell on
+vdda (NW.b1). The latch's NMOS and PMOS stand with their drains in line, and the output inverters
+sit at the right. The set and reset NMOS are drawn as four fingers of 1.5 um, the output PMOS as
+two of 2 um and the output NMOS as two of 0.75 um, so that the cell stays 7.24 um tall. One
+substrate tie runs along the whole bottom, so every N+ area lies within about 2.5 um of it.
+
+Checks of the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block has a configuration of kind analog of its own, in which signoff runs the kit's DRC and
+LVS and simulates the extracted netlist. ``make rules`` measures LU.b, the wide-metal spacings and
+NBL.d on each drawn block with layout/rules.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - DRC
+     - LVS
+     - Own rules
+     - Area
+     - Row on the block alone
+   * - core (signoff/core.toml)
+     - 0 errors
+     - match
+     - 0 violations
+     - {{AREA_CORE}}
+     - dark_drift
+   * - amplifier (signoff/amplifier.toml)
+     - 0 errors
+     - match
+     - 0 violations
+     - 25615 um2
+     - gain_10x, its inputs driven through 10 kohm
+   * - level_shifter (signoff/level_shifter.toml)
+     - 0 errors
+     - match
+     - 0 violations
+     - 112.15 um2
+     - startup, input low and high, both supply orders
+
