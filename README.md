@@ -124,8 +124,7 @@ signoff/core.toml with and without --release gave SIGNOFF PASS with that row in 
 |---|---|---|
 | pixel | spice/pixel.sp | pix rst sel col vrst vpw vss |
 | column_bias | spice/column_bias.sp | ibias colsig colref vbp vbpc vdda vss |
-| ota | spice/ota.sp | inp inn out vbp vbpc vdda vss |
-| feedback | spice/feedback.sp | colsig colref inn inp out vcm az azb gain gainb vss vdda |
+| amplifier | spice/amplifier.sp | colsig colref out vcm az azb gain gainb vbp vbpc vdda vss |
 | level_shifter | spice/level_shifter.sp | in out outb vddd vdda vss |
 | core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
 | ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss |
@@ -137,11 +136,17 @@ follower and column-source levels against them.
 
 ## Layout
 
-The core (ten pixels, the reference pixel, a dummy pixel at each end and column_bias) is drawn by
-layout/core.py, which also makes the picture below. The amplifier and the level shifters stay
-schematic. doc/layout.rst gives the floor plan and the isolated well.
+Every analog block is drawn by a gdstk script in layout/, which also makes its picture below: the
+core (ten pixels, the reference pixel, three dummy pixels and column_bias) by layout/core.py, the
+amplifier by layout/amplifier.py with its OTA from layout/ota.py, and the level shifter by
+layout/level_shifter.py. `make layout` writes build/gds/. The channel's top level (VRST and VCM
+decoupling, output load, wiring between the blocks) is not drawn and keeps estimated wire loads.
+doc/layout.rst gives the floor plans, the reset well's pockets and the extracted couplings of the
+amplifier.
 
 ![core layout, made by layout/core.py](layout/core.png)
+![amplifier layout, made by layout/amplifier.py](layout/amplifier.png)
+![level shifter layout, made by layout/level_shifter.py](layout/level_shifter.png)
 
 ## Interface levels
 
@@ -171,16 +176,17 @@ and make and git, and stops if a tool or the kit is missing.
 | Command | What it does |
 |---|---|
 | `make readout` | the whole channel with its sequencer at the typical corner: a flush frame, then ten pixels at 10x and at 1x, each read printed against its nominal value, and build/readout.png |
-| `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on the drawn core, and `signoff run` on signoff/ductreadout.toml and signoff/core.toml |
+| `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on every drawn block, and `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml and signoff/level_shifter.toml |
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast corners, outputs in build/flow/ |
-| `make layout` | layout/core.py draws the core into build/gds/core.gds and writes its picture layout/core.png |
-| `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets share one isolated well on vpw |
-| `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on the drawn core and fails on any violation |
+| `make layout` | draws the core, the amplifier and the level shifter into build/gds/ and writes their pictures in layout/ |
+| `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets sit in two pockets of one isolated well on vpw |
+| `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on every drawn block and fails on any violation |
 | `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
 | `make parameters` | the model bench at tt, slow and fast, and its parameter files in model/parameters/ for the long records |
+| `make injection` | from the model and the committed parameter file of tt, outside CI: the read of a dark pixel that collects 1e-6 and 1e-4 of an overexposed neighbour's 50 nA clamp current through a 1 s frame at 85 C |
 | `make linearity`, `make integration` | long records from the model and the committed parameter file of tt (`RECORD_CORNER=slow` for another corner), outside CI: deviation from a straight line at both gains, and dark and lit reads from 1 ms to 60 s at 27 C and 85 C, with doc/linearity.png and doc/integration.png |
 | `make curves` | the datasheet curves in doc/: output against photocurrent at both gains with the model (`make transfer`, needs model/parameters/tt.json), and dark leakage against pixel level at 85 C on the extracted core (`make dark-sweep`) |
 
