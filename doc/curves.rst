@@ -18,7 +18,7 @@ pictures, one simulation at a time, and each script prints the run folder that i
      - ``make transfer``
      - ``signoff sim signoff/ductreadout.toml readout --corner tt``
      - tt, 3.3 V, 27 C
-     - extracted core with the amplifier, feedback and level shifters as schematic, and the model
+     - extracted core, amplifier and level shifters, and the model
    * - doc/dark_sweep.png
      - ``make dark-sweep``
      - ``signoff sim review/extracted.toml dark_sweep --corner tt --at temp=85``

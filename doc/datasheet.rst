@@ -14,7 +14,7 @@ with G the closed-loop gain (1 or 10), g_f the follower gain (0.99) and Cnode th
 
 The reset transistor of every pixel is held at a gate-source voltage of -1.2 V or less while the
 pixel integrates, and its body sits in an isolated p-well at VPW, close to the lowest pixel level.
-The reset's junction therefore sees at most 0.37 V of reverse bias, and the dark drift stays under
+The reset's junction therefore sees at most 0.38 V of reverse bias, and the dark drift stays under
 2 mV/s at 85 C, so integrations of tens of seconds are usable. Supply ripple and reset feedthrough
 reach the signal and the reference column alike and cancel in the pseudo-differential amplifier.
 
@@ -216,7 +216,12 @@ NPN, and the kit models no bipolar action, so no simulation shows what its neigh
 Every reset sits in a pocket of its own, separated from the next by NWell on VPW over the common
 nBuLay, so that injected electrons meet n-type silicon on VPW before another pixel's diffusion.
 Reads of a neighbour of an overexposed pixel are specified only with this guard, and the injection
-itself is not modelled. The channel is sensitive to it: {{INJECTION}}
+itself is not modelled. The channel is sensitive to it. In the
+model at tt and 85 C (``make injection``, with the parameters that the model bench gave at tt on the
+extracted core, amplifier and level shifters), a dark neighbour read at 10x that collects 1e-6 of a
+50 nA clamp current, 50 fA, reaches full scale after 819 ms of a 1 s frame, and one that collects
+1e-4 of it, 5 pA, after 8.3 ms. Its dark read without injection is 18.95 mV. The share that the
+pockets leave is not known, because no simulation here models the injection.
 
 Electrical characteristics
 --------------------------

@@ -4,10 +4,10 @@ Channel model
 The channel model (model/ductreadout.py) gives the read of a pixel, VCM less OUT at the sample,
 from the photocurrent, the integration time and the gain setting. Its parameters come from block
 runs of one corner, which the model bench (benches/model.py, the bench ``model`` of the channel's
-signoff configuration) simulates on the extracted core with the amplifier, the feedback network
-and the level shifters as schematics. The same bench then reads the ten pixels at 10x through the
+signoff configuration) simulates with the core, the amplifier and the level shifters extracted
+from their layouts. The same bench then reads the ten pixels at 10x through the
 transistors and holds the model to them within 2% of full scale, which is the specification's
-limit. We use the model for records that are too long for a transistor run.
+limit. The model serves the records that are too long for a transistor run.
 
 Equation
 --------
@@ -123,7 +123,7 @@ Long records
 Both records use the committed parameter file of a corner (tt unless ``RECORD_CORNER`` is set),
 run in seconds and fail when that file is missing. The results below were made with
 model/parameters/tt.json, which ``make parameters`` wrote from the model bench at tt on the
-extracted core with the amplifier as schematic. They and the figures are refreshed by running the
+extracted core, amplifier and level shifters. They and the figures are refreshed by running the
 two commands again after ``make parameters``.
 
 Linearity
@@ -137,13 +137,13 @@ as a share of full scale:
 ====  ==================  ===============  ===========
 Gain  Full-scale current  Worst deviation  At
 ====  ==================  ===============  ===========
-10x   1.804 nA            -0.0003 % FS     0 nA
-1x    5.398 nA            -0.0009 % FS     0 nA
+10x   1.791 nA            -0.0003 % FS     0 nA
+1x    5.399 nA            -0.0010 % FS     0 nA
 ====  ==================  ===============  ===========
 
 The bow comes from the follower's curvature and the slope of the node capacitance that the ramp
 run measures, and it is three times larger at 1x because the node swings three times as far. Both
-are small, so the model is straight to within 0.001% of full scale. The record holds only the bends
+are small, so the model is straight to within 0.001% of full scale (0.0010% at 1x). The record holds only the bends
 that the model has parameters for. The amplifier's own nonlinearity up to full scale is not in it.
 
 .. figure:: linearity.png
@@ -162,18 +162,18 @@ prints the reads in mV and the integration at which each read reaches full scale
 ===========  =========  ========  =========  ========
 Integration  Dark 27 C  Lit 27 C  Dark 85 C  Lit 85 C
 ===========  =========  ========  =========  ========
-1 ms         1.38       1.41      1.39       1.42
-10 ms        1.39       1.70      1.56       1.87
-100 ms       1.53       4.63      3.20       6.30
-1 s          2.95       33.97     19.59      50.61
-10 s         17.10      327.30    183.52     493.73
-30 s         48.54      979.15    547.82     1000.00
-60 s         95.71      1000.00   1000.00    1000.00
-Full scale   > 60 s     30.64 s   54.83 s    20.28 s
+1 ms         0.82       0.86      0.84       0.87
+10 ms        0.84       1.15      1.00       1.32
+100 ms       0.98       4.11      2.64       5.76
+1 s          2.41       33.67     18.95      50.21
+10 s         16.73      329.30    182.08     494.66
+30 s         48.53      986.26    544.60     1000.00
+60 s         96.24      1000.00   1000.00    1000.00
+Full scale   > 60 s     30.42 s   55.13 s    20.23 s
 ===========  =========  ========  =========  ========
 
 At 27 C the dark drift takes 10% of the 10x range in 60 s. At 85 C it alone fills the range in
-about 55 s, and it brings the lit pixel to full scale at 20.3 s instead of 30.6 s. At 85 C the
+about 55 s, and it brings the lit pixel to full scale at 20.2 s instead of 30.4 s. At 85 C the
 longest useful 10x integration is therefore set by the dark drift, not by the light.
 
 .. figure:: integration.png

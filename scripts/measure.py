@@ -348,7 +348,8 @@ def post_startup(folder, cases=SUPPLY_ORDERS):
     print(f"startup_us = {worst * 1e6:.3f}")
 
 
-POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_amplifier_gain, "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
+POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_amplifier_gain,
+         "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
          "settle": post_settle, "offset": post_offset,
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
          "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}

@@ -7,9 +7,10 @@ raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog
 
 The pixel's NMOS reset sits with its gate at VSS whenever the pixel integrates, and the pixel node
 never falls below 1.2 V. The off reset transistor therefore sees a gate-source voltage of -1.2 V or
-less, and its channel leakage is far below a femtoampere. Every reset sits in one isolated p-well
-(nBuLay under an NWell ring), and the well and its ring are both tied to VPW at the pixel floor, so
-the reset's pix junction sees at most 0.37 V of reverse bias and leaks under 0.8 fA at 85 C.
+less, and its channel leakage is far below a femtoampere. Every reset sits in a pocket of its own
+in one isolated p-well (nBuLay under an NWell ring, with NWell strips between the pockets), and the
+well, the strips and the ring are all tied to VPW at the pixel floor, so the reset's pix junction
+sees at most 0.38 V of reverse bias and leaks about 0.8 fA at 85 C at the top of VRST's range.
 
 ```
  pd0..pd9 (bench photodiodes)           pdref (shielded)
