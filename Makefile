@@ -101,7 +101,7 @@ crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  /usr/bin/time -f "cpu_seconds = %U %S" -o build/crossings/$$bench.$$corner.cpu \
+	  /usr/bin/time -f "cpu_seconds = %U %S\nwall_seconds = %e" -o build/crossings/$$bench.$$corner.cpu \
 	  signoff sim review/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
 	  || status=1; done; done; \
 	grep -h '^row' build/crossings/*.txt | tee build/crossings/rows.txt; \

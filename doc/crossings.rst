@@ -5,10 +5,13 @@ The channel's CI corners move process, supply and temperature together. The slow
 3.0 V and -40 C with wcs passives, and the fast corner is ff at 3.6 V and 85 C with bcs passives.
 The specification's
 ranges also allow the crossings of these, where a block can lose headroom or speed that no CI
-corner shows. We ran each block's shortest bench once at four crossings, outside CI. The core
-(pixels, reference pixel and column bias) is simulated as extracted from its layout, as in the
-channel's CI configuration. The amplifier and the level shifters are schematics with estimated
-wire loads and plate parasitics.
+corner shows. ``make crossings`` runs each block's shortest bench once at four crossings, outside
+CI. Every analog block is simulated as extracted from its layout, as in the channel's CI
+configuration: the core (pixels, reference pixel, dummies and column bias), the amplifier and the
+level shifters. The channel's top-level wiring keeps its estimated loads. The figures below come
+from one run of ``make crossings`` on commit fb6a594 with the time-outs of review/crossings.toml
+raised (design failures, section Crossings' gain bench past its time-out with the drawn
+amplifier).
 
 Crossings
 ---------
@@ -57,8 +60,9 @@ How the figures were made
 The configuration review/crossings.toml has these four crossings as its corners, the same library
 and simulator options as the channel's CI configuration, four benches and their rows. ``make
 crossings`` runs ``signoff sim review/crossings.toml BENCH --corner CROSSING`` for every bench and
-crossing, one simulation at a time, and keeps the printed output in build/crossings/. The whole
-target took 234 s of CPU time on the extracted core.
+crossing, one simulation at a time, and keeps the printed output and each run's CPU and wall time in
+build/crossings/. The whole target took 907.5 s of CPU time and 899 s of wall time, of which the
+gain bench took 718 s.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +92,7 @@ target took 234 s of CPU time on the extracted core.
      - at most 100 nA
      - ductreadout architecture, section Blocks (no static current)
 
-The architecture asks for no static current in the level shifter. We hold it to 100 nA a shifter
+The architecture asks for no static current in the level shifter. The rows hold it to 100 nA a shifter
 in either settled state, which passes leakage and fails any contention, because a latch whose
 pull-down fights its pull-up draws tens of microamps.
 
@@ -102,10 +106,10 @@ three signals crosses its threshold inside either window. The figure is the larg
 Results
 -------
 
-Amplifier (ota and feedback)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Amplifier
+~~~~~~~~~
 
-Schematic amplifier on the extracted core, ``signoff sim review/crossings.toml stability --corner
+Extracted amplifier on the extracted core, ``signoff sim review/crossings.toml stability --corner
 CROSSING``. Phase margins in degrees.
 
 .. list-table::
@@ -118,39 +122,39 @@ CROSSING``. Phase margins in degrees.
      - phase_margin_deg
      - stability (at least 60)
    * - slow_cold_high
-     - 82.28
-     - 100.51
-     - 96.84
-     - 82.28
+     - 81.42
+     - 98.28
+     - 94.97
+     - 81.42
      - met
    * - fast_hot_low
-     - 75.71
-     - 96.01
-     - 95.12
-     - 75.71
+     - 74.42
+     - 93.30
+     - 93.16
+     - 74.42
      - met
    * - slow_mos_fast_passives
-     - 77.24
-     - 96.84
-     - 96.16
-     - 77.24
+     - 75.68
+     - 93.76
+     - 94.00
+     - 75.68
      - met
    * - fast_mos_slow_passives
-     - 79.67
-     - 98.81
-     - 95.74
-     - 79.67
+     - 78.88
+     - 96.82
+     - 94.04
+     - 78.88
      - met
 
 The autozero loop is the worst of the three everywhere, as at the CI corners. The lowest margin
-is at fast_hot_low, 75.71 deg, so the low supply at the fast process costs little against the
-60 deg row.
+is at fast_hot_low, 74.42 deg, 1.3 deg below the schematic amplifier's 75.71 deg there, so the
+drawn amplifier's parasitics cost little against the 60 deg row.
 
 Level shifter
 ~~~~~~~~~~~~~
 
-Schematic, ``signoff sim review/crossings.toml level_shifter --corner CROSSING``. Delays in ns,
-currents in nA.
+Extracted level shifter, ``signoff sim review/crossings.toml level_shifter --corner CROSSING``.
+Delays in ns, currents in nA.
 
 .. list-table::
    :header-rows: 1
@@ -165,53 +169,54 @@ currents in nA.
      - VDDD static
      - Rows
    * - slow_cold_high
-     - 1.079
-     - 3.736
-     - 2.814
-     - 1.863
-     - 3.736
-     - 2.3e-5
-     - 1.1e-6
+     - 0.964
+     - 3.986
+     - 2.915
+     - 1.904
+     - 3.986
+     - 3.8e-5
+     - 2.2e-6
      - met
    * - fast_hot_low
-     - 0.726
-     - 3.869
-     - 3.398
-     - 0.931
-     - 3.869
-     - 0.216
-     - 0.043
+     - 0.701
+     - 4.020
+     - 3.546
+     - 0.948
+     - 4.020
+     - 0.261
+     - 0.052
      - met
    * - slow_mos_fast_passives
-     - 1.107
-     - 4.134
-     - 3.201
-     - 1.863
-     - 4.134
-     - 1.5e-5
-     - 1.1e-6
+     - 1.004
+     - 4.439
+     - 3.349
+     - 1.918
+     - 4.439
+     - 2.9e-5
+     - 2.2e-6
      - met
    * - fast_mos_slow_passives
-     - 0.646
-     - 3.263
-     - 2.855
-     - 0.856
-     - 3.263
-     - 0.294
-     - 0.043
+     - 0.626
+     - 3.396
+     - 2.992
+     - 0.879
+     - 3.396
+     - 0.335
+     - 0.052
      - met
 
-The shifter flips at VDDD 1.08 V with VDDA 3.6 V at -40 C (slow_cold_high) in 3.74 ns, so the
+The shifter flips at VDDD 1.08 V with VDDA 3.6 V at -40 C (slow_cold_high) in 3.99 ns, so the
 latch's pull-downs win against the pull-ups there. The slowest edge at every crossing is out
-falling. Note that the cold currents lie far below the simulator's default current tolerance of
-1 pA, so they show only that no current flows.
+falling, 4.44 ns at worst against 20 ns. Note that the cold currents lie far below the simulator's
+default current tolerance of 1 pA, so they show only that no current flows.
 
 Core (dark drift)
 ~~~~~~~~~~~~~~~~~
 
-Extracted core with every reset NMOS in the isolated well on vpw, ``signoff sim
-review/crossings.toml dark --corner CROSSING``. The row holds the bench at 85 C at every crossing, so the two cold crossings run hot
-here.
+Extracted core with every reset NMOS in a pocket of the isolated well on vpw, ``signoff sim
+review/crossings.toml dark --corner CROSSING``. The row holds the bench at 85 C at every crossing,
+so the two cold crossings run hot here. VRST and the held node sit at 1.56 V, the top of VRST's
+range.
 
 .. list-table::
    :header-rows: 1
@@ -223,40 +228,41 @@ here.
      - Worst VPW
      - dark_drift (at most 2 mV/s)
    * - slow_cold_high
-     - 1.886
-     - 1.855
-     - 1.55 V
+     - 1.861
+     - 1.848
+     - 1.56 V
      - 1.18 V
      - met
    * - fast_hot_low
-     - 1.832
-     - 1.787
-     - 1.55 V
+     - 1.810
+     - 1.780
+     - 1.56 V
      - 1.18 V
      - met
    * - slow_mos_fast_passives
-     - 1.886
-     - 1.855
-     - 1.55 V
+     - 1.861
+     - 1.848
+     - 1.56 V
      - 1.18 V
      - met
    * - fast_mos_slow_passives
-     - 1.832
-     - 1.787
-     - 1.55 V
+     - 1.810
+     - 1.780
+     - 1.56 V
      - 1.18 V
      - met
 
 The figure follows the MOS corner alone and does not move with VDDA or the passives. It is set by
-the reset's pix junction at VRST with VPW at the low end of its tolerance, as the architecture
-predicts (about 1.85 mV/s). The margin is 6%.
+the reset's pix junction at the top of VRST's range with VPW at the low end of its tolerance. The
+margin is 0.139 mV/s, 7%.
 
 Column (gain)
 ~~~~~~~~~~~~~
 
-Extracted core with the schematic amplifier and level shifters, ``signoff sim
-review/crossings.toml gain --corner CROSSING``. follower_gain and column_source_vds_v are reported
-and have no limit.
+Extracted core, amplifier and level shifters, ``signoff sim review/crossings.toml gain --corner
+CROSSING``. follower_gain and column_source_vds_v are reported and have no limit. signoff prints
+these rows as "met on the schematic" because the configuration is of kind models; the netlist it
+simulates holds the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -268,40 +274,39 @@ and have no limit.
      - column_source_vds_v
      - gain_10x (9.7 to 10.3)
    * - slow_cold_high
-     - 9.926
-     - 0.9960
-     - 0.9918
+     - 10.025
+     - 0.9968
+     - 0.9910
      - 1.192 V
      - met
    * - fast_hot_low
-     - 9.942
-     - 0.9974
-     - 0.9918
+     - 10.006
+     - 0.9981
+     - 0.9910
      - 0.836 V
      - met
    * - slow_mos_fast_passives
-     - 9.945
-     - 0.9978
-     - 0.9922
+     - 10.011
+     - 0.9987
+     - 0.9913
      - 0.592 V
      - met
    * - fast_mos_slow_passives
-     - 9.922
-     - 0.9955
-     - 0.9914
+     - 10.016
+     - 0.9960
+     - 0.9909
      - 1.436 V
      - met
 
-The least voltage across the signal column source is at slow_mos_fast_passives. It equals the
-0.592 V that the same bench gave at the slow corner of the CI configuration on the schematic
-core, so the passives do not move it, and it is well above the 0.35 V that the column source
-needs.
+The least voltage across the signal column source is at slow_mos_fast_passives, 0.592 V, well
+above the 0.35 V that the column source needs. The gain at 10x lies within 0.2% of 10 at every
+crossing, since both Cf units are drawn 5 fF small for their extracted wiring.
 
 Summary
 -------
 
 No block stopped working and no row was missed at any crossing. The only slim margin is the dark
-drift, 1.886 mV/s against 2 mV/s. It follows the MOS corner alone, so the crossings add no case
+drift, 1.861 mV/s against 2 mV/s. It follows the MOS corner alone, so the crossings add no case
 beyond the CI corners.
 
 What was not run
@@ -309,8 +314,9 @@ What was not run
 
 - The readout, ripple, noise, settle, offset, power and start-up benches were not run at the
   crossings.
-- The level-shifter figures are from its schematic. An earlier round on the schematic core, before
-  the core was drawn, gave the same rows met, within 0.01 mV/s, 0.2 deg and 0.002 of these figures.
 - Each bench ran once with the fixed seed and no mismatch samples.
 - The dark row was not run at -40 C, because it is defined at 85 C.
 - The sequencer was not simulated. The level shifter's input came from a stdcell buffer at VDDD.
+- The first run of this target stopped the gain bench at slow_cold_high and
+  slow_mos_fast_passives after its 3 minutes; only the second run, with the time-outs raised, is
+  recorded here.

@@ -35,7 +35,8 @@ of the same pixel, current and window beside it. The markers are the transistor 
 lines are the model.
 
 The model's parameters come from the model bench at tt (``signoff sim signoff/ductreadout.toml
-model --corner tt``), which simulates the blocks on the extracted core. ``make transfer`` reads
+model --corner tt``), which simulates the blocks on the extracted core, amplifier and level
+shifters. ``make transfer`` reads
 them from model/parameters/tt.json, which ``make parameters`` writes, and stops before the readout
 when that file is missing.
 
@@ -55,88 +56,90 @@ The difference is the model's read less the transistors', in percent of full sca
      - 1x difference (% FS)
    * - 0
      - 0
-     - -2.561
-     - -2.564
-     - 0.000
-     - -0.220
-     - -0.257
-     - -0.013
+     - 0.873
+     - 0.822
+     - -0.005
+     - 0.064
+     - 0.082
+     - 0.006
    * - 1
      - 0.17
-     - 95.902
-     - 95.492
-     - -0.041
-     - 9.647
-     - 9.582
-     - -0.022
+     - 96.289
+     - 95.656
+     - -0.063
+     - 9.552
+     - 9.527
+     - -0.008
    * - 2
      - 0.34
-     - 190.438
-     - 189.602
-     - -0.084
-     - 19.121
-     - 19.026
-     - -0.032
+     - 191.716
+     - 190.487
+     - -0.123
+     - 19.041
+     - 18.971
+     - -0.023
    * - 3
      - 0.51
-     - 284.964
-     - 283.712
-     - -0.125
-     - 28.596
-     - 28.469
-     - -0.042
+     - 287.143
+     - 285.319
+     - -0.182
+     - 28.530
+     - 28.416
+     - -0.038
    * - 4
      - 0.68
-     - 379.497
-     - 377.822
-     - -0.168
-     - 38.070
-     - 37.913
+     - 382.567
+     - 380.150
+     - -0.242
+     - 38.020
+     - 37.861
      - -0.053
    * - 5
      - 0.85
-     - 474.022
-     - 471.931
-     - -0.209
-     - 47.545
-     - 47.356
-     - -0.063
+     - 477.987
+     - 474.981
+     - -0.301
+     - 47.508
+     - 47.305
+     - -0.068
    * - 6
      - 1.02
-     - 568.566
-     - 566.040
-     - -0.253
-     - 57.018
-     - 56.800
-     - -0.073
+     - 573.403
+     - 569.811
+     - -0.359
+     - 56.998
+     - 56.750
+     - -0.083
    * - 7
      - 1.19
-     - 663.080
-     - 660.149
-     - -0.293
-     - 66.493
-     - 66.243
-     - -0.083
+     - 668.819
+     - 664.642
+     - -0.418
+     - 66.487
+     - 66.194
+     - -0.098
    * - 8
      - 1.36
-     - 757.597
-     - 754.258
-     - -0.334
-     - 75.968
-     - 75.686
-     - -0.094
+     - 764.247
+     - 759.470
+     - -0.478
+     - 75.976
+     - 75.638
+     - -0.113
    * - 9
      - 1.53
-     - 856.020
-     - 852.319
-     - -0.370
-     - 85.839
-     - 85.526
-     - -0.104
+     - 859.610
+     - 854.297
+     - -0.531
+     - 85.464
+     - 85.083
+     - -0.127
 
 The output is linear in photocurrent at both gains. The model reads low by a share that grows with
-the signal, to 0.37% of full scale at 10x and 0.10% at 1x for pixel 9. The specification asks for
-2% at 10x.
+the signal, to 0.53% of full scale at 10x and 0.13% at 1x for pixel 9. The specification asks for
+2% at 10x. The transistor reads of this table and of doc/transfer.png come from ``make readout`` in
+a fresh clone of fb6a594 (the command of the table above), and the model from
+model/parameters/tt.json of the same commit.
 
 Dark leakage against pixel level
 --------------------------------

@@ -232,7 +232,11 @@ were drawn. L1 was found while the level shifter was drawn.
      - ``make readout`` stopped on a fresh clone, because the core's layout was not built.
      - serious
      - ``make readout`` builds every layout that it simulates (``make layout``).
-     - {{S1}}
+     - In a fresh clone of fb6a594, ``python3 -m pip install -r requirements.txt`` and then ``make
+       readout``, as the README says: it built the sequencer and the three layouts, ran the readout
+       at tt on the extracted core, amplifier and level shifters, read all 20 pixels within 0.62%
+       of full scale and wrote build/readout.png, in 1833 s of wall time with one other simulation
+       running beside it. Met.
    * - S2
      - Pixel 9's select line ran 50 aF from pdref, and its edges fell inside the reference's
        7-cycle integration, so pixels 9 and 0 read +0.40 and -0.40 mV at the column against
@@ -240,14 +244,22 @@ were drawn. L1 was found while the level shifter was drawn.
      - minor
      - A dummy pixel with its select on vss and its reset on sits between pixel 9 and the
        reference.
-     - {{S2}}
+     - The model bench on the extracted core, amplifier and level shifters (``signoff sim
+       signoff/ductreadout.toml model --corner tt,slow,fast``): the ten systematic offsets at the
+       column line lie within 0.0005 mV at tt (0.0818 to 0.0823 mV), 0.0007 mV at slow and
+       0.0012 mV at fast. The row offset_systematic holds the spread to 0.05 mV at every corner in
+       CI. Met.
    * - S3
      - VRST had no tolerance, and the dark bench held the node at exactly 1.55 V. The pix junction
        leaks more with every mV above that.
      - serious
      - VRST is 1.55 V within 10 mV in the README and the datasheet. The dark bench holds VRST and
        the node at 1.56 V, the top of the range.
-     - {{S3}}
+     - The core's dark bench at 85 C with VRST and the node at 1.56 V (``signoff run
+       signoff/core.toml``, extracted core): 1.826, 1.861 and 1.81 mV/s at tt, slow and fast, a
+       margin of 0.139 mV/s to the 2 mV/s row at slow. The cut of the pix diffusion's far corners
+       was tried as the lever on the perimeter and kept (design failures, section Dark drift at
+       the top of VRST's range). Met.
    * - S4
      - build/readout.png, the transfer curve and some captions said "schematic" for runs whose core
        was extracted.
@@ -262,7 +274,15 @@ were drawn. L1 was found while the level shifter was drawn.
      - serious, no model
      - Every reset sits in a pocket of its own, the pockets separated by NWell strips on vpw over
        the common nBuLay, each with its own p-tap beside (never touching) its reset.
-     - {{S5}}
+     - ``make twopixel``: the kit's DRC and LVS pass on a cell of two pixels in two pockets
+       (262.7 um2), and its extracted netlist has both resets' bulks on vpw. The extracted core of
+       ``signoff run signoff/core.toml`` has 14 reset NMOS (ten pixels, the reference and three
+       dummies), each with its bulk on vpw. Counted in build/gds/core.gds with KLayout, the nBuLay
+       less the NWell falls into 14 pockets, each holding one reset gate and one p-tap that touches
+       no n-diffusion. ``make injection`` (model at tt, 85 C): a dark neighbour at 10x reaches full
+       scale after 819 ms with 1e-6 and after 8.3 ms with 1e-4 of a 50 nA clamp current, and the
+       datasheet states this with the guard. The injection itself is not simulated, so the share
+       that the pockets leave stays unknown: open, no model.
    * - L1
      - With VDDA up and VDDD still off, the level shifter's input inverter is unpowered, both
        latch pull-downs are off and q floats near mid-rail, so the output inverter conducts. Two

@@ -287,3 +287,28 @@ and q floats near mid-rail, so the outb inverter conducts. Two shifters draw 0.2
 until VDDD ramps. This is not fixed, since a latch that powers up in a known state needs new
 sizes. The datasheet states the current and asks for VDDD no later than VDDA (design review, L1).
 
+
+Crossings' gain bench past its time-out with the drawn amplifier
+----------------------------------------------------------------
+
+The first ``make crossings`` with every block extracted stopped the gain bench at slow_cold_high
+and slow_mos_fast_passives after its 3 minutes, a budget set when the amplifier and the level
+shifters were schematics. At the two fast crossings the bench took 162 and 172 s of CPU. The
+benches of review/crossings.toml now follow the channel's rule: at least two and a half times the
+slowest run seen, and at least 5 minutes (gain 12). In the second run the gain bench took 188 and
+193 s at the slow crossings, and every row was met. The target now writes each run's wall time
+beside its CPU time.
+
+Run times with every block extracted
+------------------------------------
+
+With the amplifier and the 24 level shifters extracted, the channel's netlist holds about 790
+transistors: 504 in the level shifters (21 each, since every finger is a device of its own in the
+extracted netlist, against 10 in the schematic), 110 in the amplifier, 83 in the core and 96 in the
+bench's stdcell buffers. The readout at tt took 1833 s of wall time in a fresh clone (``make
+readout``), and a profile of its first 2 us (ngspice's ``rusage all``) spends 83% of the time in
+loading the devices' equations. With the shifter merged to its 10 schematic devices, and its
+extracted capacitances kept, the same 2 us took 24.7 s in place of 31.1 s, so the fingers cost a
+fifth of the run and the rest is the number of PSP devices itself. The time-outs of the channel's
+benches were raised to follow the rule of two and a half times the slowest wall time seen (readout
+100 minutes, model 120).
