@@ -146,9 +146,11 @@ Dark leakage against pixel level
 
 The dark bench holds pixel 3's node with a voltage source while its reset gate sits at 0 V and the
 pixel is not selected, and reads the node current from operating points at 85 C. The CI bench
-holds two levels (1.22 V and 1.55 V). The review bench dark_sweep holds nine, from 1.20 V to
-1.60 V in steps of 50 mV, each with VPW at 1.18 V and 1.22 V. scripts/plot_dark.py plots the
-leakage and the drift against the level.
+holds two levels (1.22 V and 1.56 V, the top of VRST's range). The review bench dark_sweep holds
+nine, from 1.20 V to 1.60 V in steps of 50 mV, each with VPW at 1.18 V and 1.22 V.
+scripts/plot_dark.py plots the leakage and the drift against the level. The table below and
+doc/dark_sweep.png come from ``make dark-sweep`` on commit 9dcb712, on the extracted core with the
+pix diffusion's far corners cut.
 
 - Physical leakage is the reset transistor's current at its pix terminal plus the follower's gate
   current, taken from the device model's outputs.
@@ -170,139 +172,140 @@ leakage and the drift against the level.
      - Raw drift (mV/s)
    * - 1.20
      - 1.18
-     - 0.098
-     - -0.252
+     - 0.096
+     - -0.262
      - 422.6
-     - 0.232
-     - -0.597
+     - 0.226
+     - -0.621
    * - 1.25
      - 1.18
-     - 0.251
-     - -0.051
+     - 0.244
+     - -0.061
      - 422.5
-     - 0.594
-     - -0.121
+     - 0.578
+     - -0.145
    * - 1.30
      - 1.18
-     - 0.357
-     - 0.101
+     - 0.347
+     - 0.091
      - 422.4
-     - 0.846
-     - 0.240
+     - 0.821
+     - 0.216
    * - 1.35
      - 1.18
-     - 0.450
-     - 0.240
+     - 0.437
+     - 0.223
      - 422.3
-     - 1.066
-     - 0.569
+     - 1.034
+     - 0.529
    * - 1.40
      - 1.18
-     - 0.537
-     - 0.393
+     - 0.521
+     - 0.355
      - 422.2
-     - 1.273
-     - 0.931
+     - 1.234
+     - 0.841
    * - 1.45
      - 1.18
-     - 0.620
-     - 0.525
+     - 0.601
+     - 0.487
      - 422.0
-     - 1.470
-     - 1.243
+     - 1.424
+     - 1.154
    * - 1.50
      - 1.18
-     - 0.701
-     - 0.643
+     - 0.679
+     - 0.612
      - 421.8
-     - 1.661
-     - 1.524
+     - 1.609
+     - 1.451
    * - 1.55
      - 1.18
-     - 0.779
-     - 0.761
-     - 421.4
-     - 1.849
-     - 1.805
+     - 0.754
+     - 0.730
+     - 421.5
+     - 1.790
+     - 1.731
    * - 1.60
      - 1.18
-     - 0.857
-     - 0.886
-     - 421.0
-     - 2.035
-     - 2.104
+     - 0.829
+     - 0.848
+     - 421.1
+     - 1.969
+     - 2.013
    * - 1.20
      - 1.22
-     - -0.145
-     - -0.488
+     - -0.141
+     - -0.491
      - 422.6
-     - -0.343
-     - -1.156
+     - -0.334
+     - -1.163
    * - 1.25
      - 1.22
-     - 0.136
-     - -0.169
+     - 0.133
+     - -0.186
      - 422.5
-     - 0.323
-     - -0.400
+     - 0.314
+     - -0.440
    * - 1.30
      - 1.22
-     - 0.274
-     - 0.018
+     - 0.267
+     - -0.006
      - 422.4
-     - 0.649
-     - 0.043
+     - 0.631
+     - -0.013
    * - 1.35
      - 1.22
-     - 0.377
-     - 0.157
+     - 0.366
+     - 0.147
      - 422.3
-     - 0.892
-     - 0.372
+     - 0.866
+     - 0.348
    * - 1.40
      - 1.22
-     - 0.468
-     - 0.324
+     - 0.454
+     - 0.293
      - 422.2
-     - 1.109
-     - 0.766
+     - 1.075
+     - 0.693
    * - 1.45
      - 1.22
-     - 0.554
-     - 0.448
+     - 0.537
+     - 0.431
      - 422.0
-     - 1.313
-     - 1.063
+     - 1.273
+     - 1.022
    * - 1.50
      - 1.22
-     - 0.637
-     - 0.587
+     - 0.617
+     - 0.563
      - 421.8
-     - 1.509
-     - 1.392
+     - 1.462
+     - 1.335
    * - 1.55
      - 1.22
-     - 0.717
-     - 0.705
-     - 421.4
-     - 1.700
-     - 1.673
+     - 0.694
+     - 0.674
+     - 421.5
+     - 1.646
+     - 1.600
    * - 1.60
      - 1.22
-     - 0.795
-     - 0.830
-     - 421.0
-     - 1.888
-     - 1.972
+     - 0.769
+     - 0.806
+     - 421.1
+     - 1.827
+     - 1.914
 
 The leakage is the reverse current of the reset's pix junction to the isolated well, and it grows
 steadily with the level. Over the node's working range, from 1.2 V up to VRST (1.55 V), the
-worst drift is 1.849 mV/s at 1.55 V with VPW at 1.18 V, the figure of the CI dark bench, against
-the specification's 2 mV/s. At 1.20 V with VPW at 1.22 V the junction is forward biased by 20 mV
+drift at 1.55 V with VPW at 1.18 V is 1.790 mV/s. The CI dark bench holds 1.56 V, the top of
+VRST's range, and gives 1.826 mV/s at tt (``signoff run signoff/core.toml``), against the
+specification's 2 mV/s. At 1.20 V with VPW at 1.22 V the junction is forward biased by 20 mV
 and the current flows into the node.
 
 Note that the 1.60 V points lie above VRST, which the node never reaches in operation. They give
-2.035 mV/s with VPW at 1.18 V, so the bench's printed drift_mv_s of the sweep (the worst over all
+1.969 mV/s with VPW at 1.18 V, so the bench's printed drift_mv_s of the sweep (the worst over all
 nine levels) is not the CI row's figure.
 
 The sweep runs in review/extracted.toml, which lists the core with its layout. It is kept out of
