@@ -234,7 +234,7 @@ amplifier and the level shifters extracted from their layouts, with the top-leve
 decoupling as estimates, or the model against those transistors, or the sequencer's RTL and flow.
 
 .. characteristics begin
-.. Typed out by scripts/characteristics.py from the values of the CI run of commit ab0b704 (.ci/run in a clean clone).
+.. Typed out by scripts/characteristics.py from the values of the CI run of commit 4135555 (.ci/run in a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -248,116 +248,123 @@ decoupling as estimates, or the model against those transistors, or the sequence
      - Source
    * - Rejection of 20 mV at 1 MHz on VDDA, 10x
      - at least 34 dB
-     - 55.74
-     - 56.24
-     - 54.98
+     - 54.88
+     - 55.93
+     - 54.23
      - dB
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Rejection, 10 mismatch samples at tt, least
      - at least 34 dB
-     - 55.13 (of 10)
+     - 54.51 (of 10)
      - 
      - 
      - dB
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Gain, column line to OUT, 10x
      - 9.7 to 10.3 V/V
-     - 9.9327
-     - 9.9422
-     - 9.9228
+     - 10.0157
+     - 10.0390
+     - 9.9876
      - V/V
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Follower gain (reported)
      - reported
-     - 0.9918
-     - 0.9920
-     - 0.9916
+     - 0.9911
+     - 0.9912
+     - 0.9908
      - V/V
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Read noise at the column line, .noise estimate
      - at most 300 uV
-     - 154.8
-     - 137.2
-     - 171.7
+     - 153.2
+     - 136.1
+     - 169.5
      - uV
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Reset kT/C of one pixel (reported)
      - reported
      - 100.3
      - 88.4
      - 109.5
      - uV
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Dark drift at 85 C
      - at most 2 mV/s
-     - 1.849
-     - 1.886
-     - 1.832
+     - 1.826
+     - 1.861
+     - 1.810
      - mV/s
      - extracted core
    * - Dark drift at 85 C, stretch row
      - at most 0.5 mV/s
-     - 1.849
-     - 1.886
-     - 1.832
+     - 1.826
+     - 1.861
+     - 1.810
      - mV/s
      - extracted core
    * - Settling to 1 mV after select, 5 pF
      - at most 2000 ns
-     - 1498
-     - 1456
-     - 1506
+     - 1599
+     - 1543
+     - 1619
      - ns
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Zero-light offset sigma, untrimmed, worst pixel (30 samples)
      - sigma at most 4 mV
-     - 0.261 (pixel 9)
+     - 0.270 (pixel 9)
      - 
      - 
      - mV
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Pixel 0 less pixels 1 to 9, 1 nA on the reference
      - -0.5 to 0.5 mV
-     - -0.046
-     - -0.041
-     - -0.049
+     - -0.009
+     - -0.008
+     - -0.009
      - mV
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
+   * - Spread of the ten systematic offsets at the column line
+     - at most 0.05 mV
+     - 0.0005
+     - 0.0007
+     - 0.0012
+     - mV
+     - model's block runs on the extracted core, amplifier and level shifters
    * - Power, both supplies
      - at most 0.9 mW
-     - 0.693
+     - 0.691
      - 
      - 
      - mW
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Reads within 10% of full scale (of 20)
      - at least 20
      - 20
      - 20
      - 20
      - 
-     - extracted core, amplifier and level shifters as schematic, sequencer in Icarus
+     - extracted core, amplifier and level shifters, sequencer in Icarus
    * - Phase margin, worst loop
      - at least 60 deg
-     - 78.9
-     - 81.3
-     - 76.2
+     - 77.8
+     - 80.2
+     - 75.1
      - deg
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Start-up after the supplies
      - at most 10 us
-     - 0.210
-     - 0.405
-     - 0.210
+     - 0.215
+     - 0.400
+     - 0.215
      - us
-     - extracted core, amplifier and level shifters as schematic
+     - extracted core, amplifier and level shifters
    * - Model against transistors, worst of ten 10x reads
      - at most 2 %
-     - 0.370
-     - 0.290
-     - 0.447
+     - 0.531
+     - 0.472
+     - 0.617
      - %
-     - model and extracted core, amplifier and level shifters as schematic
+     - model and extracted core, amplifier and level shifters
    * - Sequencer testbench failures
      - at most 0
      - 0
@@ -409,7 +416,7 @@ decoupling as estimates, or the model against those transistors, or the sequence
      - OpenROAD flow
    * - Core area (reported)
      - reported
-     - 6364.5
+     - 6483.6
      - 
      - 
      - um2

@@ -79,7 +79,8 @@ typical corner, in the run named in the README's results table.
      - drift_mv_s is the physical leakage from the model's junction, gate and channel currents at
        1.2 V and at VRST, and drift_raw_mv_s prints the raw node current beside it.
      - dark at 85 C prints both, and drift_same_sign. With the isolated well the row is met on the
-       schematic and on the extracted core (1.832 to 1.886 mV/s, extracted). The bench finds the
+       schematic and on the extracted core (1.810 to 1.861 mV/s at 1.56 V, extracted, CI run of
+       4135555). The bench finds the
        reset by its nets, so the figure is the model's own on either netlist.
    * - 7
      - The OTA's ripple is stored at the clamp and seen again at the sample, which multiplies it by
@@ -177,7 +178,8 @@ typical corner, in the run named in the README's results table.
      - The lowest in-range pixel level is 1.22 V. The dark figure is the worst over 1.22 V and VRST
        and over VPW at 1.18 and 1.22 V.
      - dark in CI at every corner on the extracted core, with the worst case printed. It is the
-       pixel at VRST with VPW at 1.18 V at every corner (1.886 mV/s worst, slow).
+       pixel at the top of VRST's range with VPW at 1.18 V at every corner (1.861 mV/s worst, slow,
+       CI run of 4135555).
    * - W5
      - The KLayout deck does not check NBL.d (2.2 um from nBuLay to an unrelated NWell).
      - minor
@@ -248,7 +250,7 @@ were drawn. L1 was found while the level shifter was drawn.
        signoff/ductreadout.toml model --corner tt,slow,fast``): the ten systematic offsets at the
        column line lie within 0.0005 mV at tt (0.0818 to 0.0823 mV), 0.0007 mV at slow and
        0.0012 mV at fast. The row offset_systematic holds the spread to 0.05 mV at every corner in
-       CI. Met.
+       CI, and the clean-clone CI run of 4135555 gave the same three figures. Met.
    * - S3
      - VRST had no tolerance, and the dark bench held the node at exactly 1.55 V. The pix junction
        leaks more with every mV above that.
@@ -257,7 +259,8 @@ were drawn. L1 was found while the level shifter was drawn.
        the node at 1.56 V, the top of the range.
      - The core's dark bench at 85 C with VRST and the node at 1.56 V (``signoff run
        signoff/core.toml``, extracted core): 1.826, 1.861 and 1.81 mV/s at tt, slow and fast, a
-       margin of 0.139 mV/s to the 2 mV/s row at slow. The cut of the pix diffusion's far corners
+       margin of 0.139 mV/s to the 2 mV/s row at slow, the same figures in the clean-clone CI run
+       of 4135555. The cut of the pix diffusion's far corners
        was tried as the lever on the perimeter and kept (design failures, section Dark drift at
        the top of VRST's range). Met.
    * - S4

@@ -306,9 +306,26 @@ With the amplifier and the 24 level shifters extracted, the channel's netlist ho
 transistors: 504 in the level shifters (21 each, since every finger is a device of its own in the
 extracted netlist, against 10 in the schematic), 110 in the amplifier, 83 in the core and 96 in the
 bench's stdcell buffers. The readout at tt took 1833 s of wall time in a fresh clone (``make
-readout``), and a profile of its first 2 us (ngspice's ``rusage all``) spends 83% of the time in
+readout``). A profile of its first 2 us (ngspice's ``rusage all``) spends 83% of the time in
 loading the devices' equations. With the shifter merged to its 10 schematic devices, and its
 extracted capacitances kept, the same 2 us took 24.7 s in place of 31.1 s, so the fingers cost a
-fifth of the run and the rest is the number of PSP devices itself. The time-outs of the channel's
-benches were raised to follow the rule of two and a half times the slowest wall time seen (readout
-100 minutes, model 120).
+fifth of the run and the rest is the number of PSP devices itself. Of the 947 time points of those
+2 us, 232 fall in the 10 ns after the clock's falling edge, where nothing in the channel moves but
+the clock's own breakpoints, and 331 in the 12 ns around the rising edge.
+
+The first clean-clone CI run with the drawn blocks was stopped by hand after 23 minutes, because
+its offset samples took up to 16 minutes each against a time-out of 20 and the slow readout had
+never been timed with the drawn blocks. The time-outs were raised, and the clean-clone CI run of
+4135555 passed with all four configurations at SIGNOFF PASS in 8056 s (134 minutes). Its slowest
+runs with every core busy: the model bench 65 minutes (slow), the readout 52 (slow), the
+reference-dark offset 27 (slow), each of the 30 offset samples up to 15, start-up 8.1, the flow
+7.9, ripple 7.3, power 7.3, settle 5.7 and gain 4.1; the spec check alone took 7763 s. Against the
+plan's budget of CPU time (readout under 10 minutes a corner, offset under 3 minutes a sample,
+every other bench under 2), the offset samples and the benches of the whole channel now take three
+to five times as long, and CI misses its aim of 30 minutes. The time-outs now follow the rule
+of two and a half times those wall times (readout 150 minutes, model 170, reference-dark offset 70,
+offset 45). The miss stands in signoff/pending as ci_time. Two levers were seen: the shifter drawn
+with one finger a device (measured, a fifth of each run of the whole channel) and the time points
+at the clock's falling edge (a quarter of the points, their saving not measured). Neither is
+built, and even both together, estimated at about 1.6 times, fall short of the factor of four that
+the aim needs.

@@ -300,10 +300,9 @@ Checks of the drawn blocks
 
 Each block has a configuration of kind analog of its own, in which signoff runs the kit's DRC and
 LVS and simulates the extracted netlist. ``make rules`` measures LU.b, the wide-metal spacings and
-NBL.d on each drawn block with layout/rules.py. The table below comes from ``signoff run`` of
-signoff/core.toml, signoff/amplifier.toml and signoff/level_shifter.toml and from ``make rules``,
-each made once on commit 8ab3936 with the drawn layouts of that commit; all three configurations
-ended in SIGNOFF PASS.
+NBL.d on each drawn block with layout/rules.py. The table below comes from the clean-clone CI
+run of commit 4135555: ``signoff run`` of signoff/core.toml, signoff/amplifier.toml and
+signoff/level_shifter.toml, and ``make rules``; all three configurations ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ ROWS = [
     ("settling", "Settling to 1 mV after select, 5 pF", "{:.0f}", CHANNEL),
     ("offset_p*", "Zero-light offset sigma, untrimmed, worst pixel (30 samples)", "worst", CHANNEL),
     ("offset_reference_dark", "Pixel 0 less pixels 1 to 9, 1 nA on the reference", "{:.3f}", CHANNEL),
-    ("offset_systematic", "Spread of the ten systematic offsets at the column line", "{:.3f}",
+    ("offset_systematic", "Spread of the ten systematic offsets at the column line", "{:.4f}",
      "model's block runs on the " + CHANNEL),
     ("power", "Power, both supplies", "{:.3f}", CHANNEL),
     ("function", "Reads within 10% of full scale (of 20)", "{:.0f}", CHANNEL + ", sequencer in Icarus"),

@@ -41,83 +41,96 @@ sees at most 0.38 V of reverse bias and leaks about 0.8 fA at 85 C at the top of
 
 ## Results
 
-Every figure below is from one CI run of ``.ci/run`` in a clean clone of commit ab0b704
-(`signoff run signoff/ductreadout.toml` and `signoff run signoff/core.toml`, reports in
-build/signoff/ductreadout/report.json and build/signoff/core/report.json). In the channel's
-configuration the core (pixels, reference pixel, dummies and column_bias) is simulated as
-extracted from its layout, and the amplifier and the level shifters are schematics with estimated
-wire loads and plate parasitics. That is the source "extracted core" below. signoff labels such
-rows "met on the schematic" because its configuration is of kind models. The row model holds the
-model against those transistors. Limits are the specification's. The corners are typical (tt, 3.3 V,
-27 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C.
+Every figure below is from one CI run of `.ci/run` in a clean clone of commit 4135555, with an
+empty HOME: `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml
+and signoff/level_shifter.toml, reports in build/signoff/NAME/report.json. All four ended with
+SIGNOFF PASS, and the whole run took 8056 s (134 minutes) on 8 cores. In the channel's
+configuration every analog block is simulated as extracted from its layout: the core (pixels,
+reference pixel, dummies and column_bias), the amplifier and the 24 level shifters. The top-level
+wiring between the blocks, the VRST and VCM decoupling and the output load keep their estimates.
+That is the source "extracted blocks" below. signoff labels the channel's rows "met on the
+schematic" because its configuration is of kind models; the netlist that it simulates holds the
+extracted cells. The row model holds the model against those transistors. Limits are the
+specification's. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff,
+3.6 V, 85 C), and the dark rows run at 85 C with the pixel node and VRST at 1.56 V, the top of
+VRST's range.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| rejection (ripple.rejection_db) | at least 34 dB | 55.74 dB | 56.24 dB | 54.98 dB | extracted core | met |
-| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 9.933 | 9.942 | 9.923 | extracted core | met |
-| read_noise (noise.read_noise_uv) | at most 300 uV | 154.8 uV | 137.2 uV | 171.7 uV | extracted core, estimate from .noise, VRST noise at its limit included | met |
-| dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 1.849 | 1.886 | 1.832 | extracted core, in both configurations | met |
-| settling (settle.settle_ns) | at most 2000 ns | 1498 ns | 1456 ns | 1506 ns | extracted core | met |
-| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.261 mV (pixel 9), 30 samples | | | extracted core | met |
-| power (power.power_mw) | at most 0.9 mW | 0.693 mW | | | extracted core | met |
-| function_typical (readout.pixels_ok) | at least 20 | 20 | | | extracted core with the sequencer | met |
-| function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted core with the sequencer | met |
-| stability (stability.phase_margin_deg) | at least 60 deg | 78.85 deg | 81.31 deg | 76.22 deg | extracted core | met |
-| startup (startup.startup_us) | at most 10 us | 0.21 us | 0.405 us | 0.21 us | extracted core | met |
-| model (model.error_fs_pct) | at most 2% | 0.370% | 0.290% | 0.447% | model against the extracted core | met |
+| rejection (ripple.rejection_db) | at least 34 dB | 54.88 dB | 55.93 dB | 54.23 dB | extracted blocks | met |
+| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 10.016 | 10.039 | 9.988 | extracted blocks | met |
+| read_noise (noise.read_noise_uv) | at most 300 uV | 153.2 uV | 136.1 uV | 169.5 uV | extracted blocks, estimate from .noise, VRST noise at its limit included | met |
+| dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 1.826 | 1.861 | 1.810 | extracted core, in the channel's and the core's configurations | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1599 ns | 1543 ns | 1619 ns | extracted blocks | met |
+| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.270 mV (pixel 9), 30 samples | | | extracted blocks | met |
+| power (power.power_mw) | at most 0.9 mW | 0.691 mW | | | extracted blocks | met |
+| function_typical (readout.pixels_ok) | at least 20 | 20 | | | extracted blocks with the sequencer | met |
+| function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted blocks with the sequencer | met |
+| stability (stability.phase_margin_deg) | at least 60 deg | 77.80 deg | 80.22 deg | 75.08 deg | extracted core and amplifier | met |
+| startup (startup.startup_us) | at most 10 us | 0.215 us | 0.400 us | 0.215 us | extracted blocks | met |
+| model (model.error_fs_pct) | at most 2% | 0.531% | 0.472% | 0.617% | model against the extracted blocks | met |
 | logic_bench (logic.bench_failures) | 0 | 0 | | | RTL in Icarus, one run | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, one run | met |
 | flow_violations (flow.violations) | 0 | 0 | | | OpenROAD flow of the sequencer, one run | met |
 | flow_setup_slow, flow_setup_fast (flow.setup_slack_slow_ns, flow.setup_slack_fast_ns) | at least 0 ns | 77.04 ns (slow), 78.54 ns (fast) | | | OpenROAD flow, 5% derate | met |
 | flow_hold_slow, flow_hold_fast (flow.hold_slack_slow_ns, flow.hold_slack_fast_ns) | at least 0 ns | 0.277 ns (slow), 0.116 ns (fast) | | | OpenROAD flow, 5% derate | met |
-| rejection_stretch (stretch) | at least 46 dB | 55.74 dB | 56.24 dB | 54.98 dB | extracted core | met |
-| dark_drift_stretch (stretch) | at most 0.5 mV/s | 1.849 | 1.886 | 1.832 | extracted core | unmet |
-| follower_gain (reported) | none | 0.9918 | 0.9920 | 0.9916 | extracted core | reported |
-| reset_ktc (reported) | none | 100.3 uV | 88.4 uV | 109.5 uV | extracted core | reported |
-| core_area (core.area_um2) | none | 6364.5 um2 | | | drawn core | reported |
+| rejection_stretch (stretch) | at least 46 dB | 54.88 dB | 55.93 dB | 54.23 dB | extracted blocks | met |
+| dark_drift_stretch (stretch) | at most 0.5 mV/s | 1.826 | 1.861 | 1.810 | extracted core | unmet |
+| follower_gain (reported) | none | 0.9911 | 0.9912 | 0.9908 | extracted blocks | reported |
+| reset_ktc (reported) | none | 100.3 uV | 88.4 uV | 109.5 uV | extracted blocks | reported |
+| core_area (core.area_um2) | none | 6483.6 um2 | | | drawn core | reported |
 
 The project's own rows in signoff/ductreadout.toml, from the same run:
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| offset_reference_dark (offset_reference_dark.offset_p0_less_rest_mv) | within 0.5 mV of zero | -0.046 mV (tt), -0.041 mV (slow), -0.049 mV (fast) | extracted core | met |
-| rejection_mismatch (ripple.rejection_db, 10 mismatch samples at tt) | at least 34 dB in every sample | 55.13 to 56.62 dB | extracted core | met |
+| offset_reference_dark (offset_reference_dark.offset_p0_less_rest_mv) | within 0.5 mV of zero | -0.009 mV (tt), -0.008 mV (slow), -0.009 mV (fast) | extracted blocks | met |
+| rejection_mismatch (ripple.rejection_db, 10 mismatch samples at tt) | at least 34 dB in every sample | 54.51 to 55.36 dB | extracted blocks | met |
+| offset_systematic (model.offset_column_spread_mv) | at most 0.05 mV | 0.0005 mV (tt), 0.0007 mV (slow), 0.0012 mV (fast) | model's block runs on the extracted blocks | met |
 
-signoff/core.toml passes DRC with no error and matches in LVS, and its last line is SIGNOFF PASS.
-Its planted faults are both caught in that run: fault_circuit (every reset's bulk on vss) fails
-dark_drift with 6.45 to 7.98 mV/s, and fault_layout (the middle substrate taps left out) makes
-the layout rule script report LU.b. The worst read of the readout bench is 1.28% of full scale from
-its nominal value (fast corner), against the 10% that pixels_ok allows. The dark figure is the
-physical leakage into the pixel node from the model's junction, gate and channel currents, with the
-raw node current (drift_raw_mv_s) printed beside it. The kit's hv NMOS models no GIDL. The
-crossings of the ranges are recorded in doc/crossings.rst.
+The drawn blocks' own configurations, from the same run, each with DRC at zero errors, an LVS
+match and its row simulated on the extracted netlist:
 
-In the channel's configuration the planted faults are caught in the same run: fault_logic (the
-reference released at cycle 21 of every slot) fails logic_bench, and fault_circuit_model (a 10x
-feedback capacitor of two units) fails gain_10x, which moves the model's parameter gain_10x from
-9.93 to about 4.98. The sequencer synthesises to 866 cells of sg13g2_stdcell (doc/flow.rst).
+| Configuration | Row | Limit | tt | slow | fast | Verdict |
+|---|---|---|---|---|---|---|
+| signoff/core.toml | dark_drift (dark.drift_mv_s), 85 C | at most 2 mV/s | 1.826 | 1.861 | 1.810 | SIGNOFF PASS, faults 2 of 2 caught |
+| signoff/amplifier.toml | gain_10x, inputs driven through 10 kohm | 9.7 to 10.3 | 10.078 | 10.096 | 10.055 | SIGNOFF PASS |
+| signoff/level_shifter.toml | startup, input low and high, both supply orders | at most 10 us | 0.005 us | 0.005 us | 0.005 us | SIGNOFF PASS |
 
-Every part is built. `signoff/pending`, which CI prints, holds one row of the project's own: the
-stretch row dark_drift_stretch (0.5 mV/s), missed at 1.832 to 1.886 mV/s on the extracted core,
-with its reason. A stretch row gates nothing, so it stands under a key that signoff does not judge.
+In the core's configuration the planted faults are caught: fault_circuit (every reset's bulk on
+vss) fails dark_drift with 6.26 to 7.74 mV/s, and fault_layout (the middle substrate taps left out)
+makes the layout rule script report LU.b. In the channel's configuration fault_logic (the
+reference released at cycle 21 of every slot) fails logic_bench with 134 failures, and
+fault_circuit_model (a 10x feedback capacitor of two units in the drawn amplifier) fails gain_10x
+with 5.04 to 5.06 at the three corners; signoff ran only that row on the planted copy. The sequencer
+synthesises to 866 cells of sg13g2_stdcell (doc/flow.rst).
+
+The worst read of the readout bench at tt is 0.62% of full scale from its nominal value, against
+the 10% that pixels_ok allows (``make readout`` in a fresh clone of fb6a594). The dark figure is
+the physical leakage into the pixel node from the model's junction, gate and channel currents,
+with the raw node current (drift_raw_mv_s) printed beside it. The kit's hv NMOS models no GIDL.
+The crossings of the ranges are recorded in doc/crossings.rst, with every analog block extracted.
+
+The CI run took 134 minutes, where the specification aims at 30. The 30 mismatch samples of the
+offset bench took up to 15 minutes each with every core busy, the readout up to 52 minutes and the
+model bench up to 65 (design failures, section Run times with every block extracted). The miss
+stands in signoff/pending as ci_time. After this run the time-outs of the model, reference-dark
+offset and start-up benches were raised to two and a half times these wall times (170, 70 and 25
+minutes); they guard against a hung run only, and no figure depends on them.
+
+Every part of the 3T channel is built. `signoff/pending`, which CI prints, holds the stretch row
+dark_drift_stretch (0.5 mV/s, missed at 1.810 to 1.861 mV/s on the extracted core, with its
+reason), the row ci_time, and the rows of the shared four-photodiode pixel, which is not built
+yet. They stand under keys that signoff does not judge.
 
 ## Release
 
-`signoff run --release` was run once on each configuration, in the clean clone of commit ab0b704
-after its CI run. The commits since then change documents and the benches' time-outs only; the CI
-run of a clean clone of 8f5b83e also ended with SIGNOFF PASS on both configurations, and the
-characteristics table typed out from its values equals the one from ab0b704. Both release runs end
-with SIGNOFF PASS, and no row keeps either from passing:
-
-| Configuration | Verdict | Checks |
-|---|---|---|
-| signoff/ductreadout.toml | SIGNOFF PASS | lock, spec (30 of 30 rows) and faults (2 of 2) passed, the Liberty checks are not applicable |
-| signoff/core.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec (2 of 2) and faults (2 of 2) passed |
-
-The stretch row dark_drift_stretch stays missed (1.832 to 1.886 mV/s against 0.5 mV/s) and is
-printed as a note, since a stretch row gates nothing. Its row in signoff/pending was added after
-these runs. signoff does not judge a row under the project's own key, and a run of
-signoff/core.toml with and without --release gave SIGNOFF PASS with that row in place.
+`signoff run --release` was last run at commit ab0b704, when only the core was drawn and the
+amplifier and the level shifters were schematics; both configurations of that time,
+signoff/ductreadout.toml and signoff/core.toml, ended with SIGNOFF PASS there. It has not been run
+since the amplifier and the level shifter were drawn, so no release verdict stands for the current
+channel, nor for signoff/amplifier.toml and signoff/level_shifter.toml, which did not exist then.
+The pending list now also holds the rows of the shared pixel, which is not built yet.
 
 ## Blocks
 
@@ -204,7 +217,7 @@ run ends with SIGNOFF OPEN.
 - doc/design_review.rst: the review cases, their fixes and the runs that cover them
 - doc/failures.rst: design failures met on the way, with cause and fix
 - doc/crossings.rst: the stability, level-shifter, dark and gain benches at the crossings of the ranges
-- doc/layout.rst: floor plan, isolated p-well and checks of the drawn core
+- doc/layout.rst: floor plans of the core, the amplifier and the level shifter, the reset well's pockets, the extracted couplings of the amplifier, and the checks of every drawn block
 - doc/flow.rst: the sequencer's OpenROAD flow, its settings and its figures
 - doc/datasheet.rst: the channel's datasheet for a chip integrator
 - doc/model.rst: the channel model, its parameters and block runs, and its long records
