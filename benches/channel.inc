@@ -2,19 +2,6 @@
 .param vpw=1.2
 xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd 0 ductreadout
 
-* PHOTODIODES
-xdiode0 pd0 0 photodiode iph={iph0}
-xdiode1 pd1 0 photodiode iph={iph1}
-xdiode2 pd2 0 photodiode iph={iph2}
-xdiode3 pd3 0 photodiode iph={iph3}
-xdiode4 pd4 0 photodiode iph={iph4}
-xdiode5 pd5 0 photodiode iph={iph5}
-xdiode6 pd6 0 photodiode iph={iph6}
-xdiode7 pd7 0 photodiode iph={iph7}
-xdiode8 pd8 0 photodiode iph={iph8}
-xdiode9 pd9 0 photodiode iph={iph9}
-xdioderef pdref 0 photodiode iph={iphref}
-
 * CONTROL BUFFERS
 xbuffer_rst0 rst0 control_rst0 vddd 0 sg13g2_buf_1
 xbuffer_rst1 rst1 control_rst1 vddd 0 sg13g2_buf_1
@@ -41,20 +28,4 @@ xbuffer_selref selref control_selref vddd 0 sg13g2_buf_1
 xbuffer_az az control_az vddd 0 sg13g2_buf_1
 xbuffer_gain gain control_gain vddd 0 sg13g2_buf_1
 
-* REFERENCES
-vrst_source vrst_source 0 1.55
-rvrst_source vrst_source vrst 1k
-vpw_source vpw_source 0 {vpw}
-rvpw_source vpw_source vpw 10k
-vvcm_source vcm_source 0 1.5
-rvcm_source vcm_source vcm 1k
-ibias_source ibias 0 10u
-ribias_source ibias 0 50meg
-
-* RESET WELL
-* The kit's isolbox holds the junctions of the isolated p-well (isosub) and of its ring and
-* nBuLay (NWell) to the substrate. Both sit on vpw, as drawn.
-xisolation vpw vpw 0 isolbox w=6.17u l=78.04u
-
-* OUTPUT LOAD
-xload out 0 cap_cmim w=57.7u l=57.7u
+.include fixture.inc

@@ -57,9 +57,9 @@ vnode_probe pd1 0 dc 1.45 ac 1
 * The amplify phase leaves inn and inp on capacitors only. 1 Gohm gives them the level that
 * autozero leaves, with a pole near 70 Hz. Its own noise is left in and adds about 10 uV at the
 * column. With 100 Gohm the DC operating point did not converge.
-rhold_inn xdut.xamplifier.inn out 1g
-rhold_inp xdut.xamplifier.inp vcm 1g
-.nodeset v(xdut.xamplifier.inn)=1.5 v(xdut.xamplifier.inp)=1.5 v(out)=1.5
+rhold_inn xdut.xchannel.xamplifier.inn out 1g
+rhold_inp xdut.xchannel.xamplifier.inp vcm 1g
+.nodeset v(xdut.xchannel.xamplifier.inn)=1.5 v(xdut.xchannel.xamplifier.inp)=1.5 v(out)=1.5
 
 * CAPACITANCE PROBES
 * One unit capacitor and a wiring load at inn, at the corner's cap setting. The drawn amplifier
@@ -73,20 +73,20 @@ xwire_probe wire_probe 0 cparasitic c=35f
 * INPUT GATE REPLICA
 * A copy of the input device on inn, held at its operating point through sensing sources, gives
 * the gate capacitance. The drawn device has no fixed instance name in the extracted netlist.
-ereplica_gate replica_gate 0 xdut.xamplifier.inn 0 1
-ereplica_source replica_source 0 xdut.xamplifier.tail 0 1
-ereplica_drain replica_drain 0 xdut.xamplifier.mirror 0 1
+ereplica_gate replica_gate 0 xdut.xchannel.xamplifier.inn 0 1
+ereplica_source replica_source 0 xdut.xchannel.xamplifier.tail 0 1
+ereplica_drain replica_drain 0 xdut.xchannel.xamplifier.mirror 0 1
 xreplica replica_drain replica_gate replica_source replica_source sg13_hv_pmos w=60u l=1u ng=6
 
 * stored difference across the two input capacitors
-bprobe stored 0 v=v(xdut.xamplifier.inn) - v(xdut.colsig) - v(xdut.xamplifier.inp) + v(xdut.colref)
+bprobe stored 0 v=v(xdut.xchannel.xamplifier.inn) - v(xdut.colsig) - v(xdut.xchannel.xamplifier.inp) + v(xdut.colref)
 
 .control
 set num_threads=1
 
 * OPERATING POINT
 op
-echo "operating point: out $&v(out) V, inn $&v(xdut.xamplifier.inn) V, inp $&v(xdut.xamplifier.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
+echo "operating point: out $&v(out) V, inn $&v(xdut.xchannel.xamplifier.inn) V, inp $&v(xdut.xchannel.xamplifier.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
 
 * GAIN FROM COLUMN TO OUT
 ac lin 1 10k 10k
@@ -115,7 +115,7 @@ echo "amplify_v $&amplify_v" >> noise.txt
 alterparam az_on=1
 reset
 op
-echo "operating point: out $&v(out) V, inn $&v(xdut.xamplifier.inn) V, inp $&v(xdut.xamplifier.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
+echo "operating point: out $&v(out) V, inn $&v(xdut.xchannel.xamplifier.inn) V, inp $&v(xdut.xchannel.xamplifier.inp) V, vcm $&v(vcm) V, colsig $&v(xdut.colsig) V, colref $&v(xdut.colref) V, pd0 $&v(pd0) V"
 noise v(stored) vpixel_source dec 20 1k 100meg 1
 let autozero_v = sqrt(onoise_total^2)
 echo "autozero_v $&autozero_v" >> noise.txt

@@ -1,5 +1,10 @@
 .subckt ductreadout pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss
 
+* CHANNEL
+* Placed ahead of the level shifters, so that the core and the amplifier take the same mismatch
+* draws here as in the decks that drive the channel without shifters.
+xchannel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high az_high az_low gain_high gain_low colsig colref vbp vbpc vrst vpw vcm ibias out vdda vss channel
+
 * LEVEL SHIFTERS
 xshift_rst0 rst0 rst_high0 rst_low0 vddd vdda vss level_shifter
 xshift_rst1 rst1 rst_high1 rst_low1 vddd vdda vss level_shifter
@@ -25,6 +30,9 @@ xshift_rstref rstref rstref_high rstref_low vddd vdda vss level_shifter
 xshift_selref selref selref_high selref_low vddd vdda vss level_shifter
 xshift_az az az_high az_low vddd vdda vss level_shifter
 xshift_gain gain gain_high gain_low vddd vdda vss level_shifter
+.ends ductreadout
+
+.subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high az_high az_low gain_high gain_low colsig colref vbp vbpc vrst vpw vcm ibias out vdda vss
 
 * PIXEL COLUMN
 xcore pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high colsig colref vrst vpw ibias vbp vbpc vdda vss core
@@ -79,4 +87,4 @@ xwire_sel8 sel_high8 vss cparasitic c=20f
 xwire_sel9 sel_high9 vss cparasitic c=20f
 xwire_rstref rstref_high vss cparasitic c=20f
 xwire_selref selref_high vss cparasitic c=20f
-.ends ductreadout
+.ends channel
