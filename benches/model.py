@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import contextlib
 import io
 import math
@@ -27,6 +28,7 @@ RAMP_SETTLE = 1e-6        # the column still moves from the release before this
 RAMP_MARGIN = 0.2e-6      # kept clear of the next reset
 OFFSET_FRAME = 250        # cycles, as scripts/sequence.py writes controls_frames.inc
 BLOCK_CELLS = ("core", "amplifier", "level_shifter")
+WORKERS = 2               # the readout beside the block runs
 
 
 class BenchError(Exception):
@@ -124,49 +126,66 @@ def ramp_fit(path, current):
     return dict(node_cap_f=cap, node_cap_slope_f_v=slope, follower_curvature=square / linear, ramp_swing_v=swing[-1])
 
 
-def block_runs(folder, cells, header, temp):
-    """Every parameter of the model from the block benches at this corner."""
-    found = {}
-
+def gain_run(folder, cells, header):
     run = folder / "gain"
     simulate(run, "gain", deck("gain.sp", cells, header))
     gain = figures(measure.post_gain, run)
-    found.update(gain_10x=gain["gain_10x"], gain_1x=gain["gain_1x"], follower_gain=gain["follower_gain"],
-                 follower_step_v=gain["pixel_step_mv"] * 1e-3)
+    return dict(gain_10x=gain["gain_10x"], gain_1x=gain["gain_1x"], follower_gain=gain["follower_gain"],
+                follower_step_v=gain["pixel_step_mv"] * 1e-3)
 
+
+def ramp_run(folder, cells, header):
     run = folder / "ramp"
     simulate(run, "gain", deck("gain.sp", cells, header, {"iph0": RAMP_CURRENT}))
     ramp = ramp_fit(run / "gain.txt", float(RAMP_CURRENT[:-1]) * 1e-9)
-    found.update({name: ramp[name] for name in ("node_cap_f", "node_cap_slope_f_v", "follower_curvature")})
+    return {name: ramp[name] for name in ("node_cap_f", "node_cap_slope_f_v", "follower_curvature")}
 
-    for name, temp_c in (("dark", temp), ("dark85", 85.0)):
-        run = folder / name
-        run.mkdir(parents=True, exist_ok=True)
-        corner_header = run / "header.spice"
-        text = Path(header).read_text()
-        if not re.search(r"^\.temp .*$", text, re.MULTILINE):
-            raise BenchError(f"{header} sets no .temp")
-        corner_header.write_text(re.sub(r"^\.temp .*$", f".temp {temp_c:g}", text, flags=re.MULTILINE))
-        text, _, _ = dark.deck(Path(cells), corner_header)
-        simulate(run, "dark", text)
-        found["dark_drift_mv_s" if name == "dark" else "dark_drift_85c_mv_s"] = figures(measure.post_dark, run)["drift_mv_s"]
 
+def dark_run(folder, cells, header, name, temp_c):
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    corner_header = run / "header.spice"
+    text = Path(header).read_text()
+    if not re.search(r"^\.temp .*$", text, re.MULTILINE):
+        raise BenchError(f"{header} sets no .temp")
+    corner_header.write_text(re.sub(r"^\.temp .*$", f".temp {temp_c:g}", text, flags=re.MULTILINE))
+    text, _, _ = dark.deck(Path(cells), corner_header)
+    simulate(run, "dark", text)
+    return figures(measure.post_dark, run)["drift_mv_s"]
+
+
+def offset_run(folder, cells, header):
     run = folder / "offset"
     simulate(run, "offset", deck("offset.sp", cells, header))
     offset = figures(measure.post_offset, run)
-    integration = ductreadout.window(OFFSET_FRAME)
-    drift_mv = found["follower_gain"] * found["dark_drift_mv_s"] * integration
-    found["offset_column_mv"] = [offset[f"offset_p{k}_mv"] * 10 / found["gain_10x"] - drift_mv for k in range(10)]
+    return [offset[f"offset_p{k}_mv"] for k in range(10)]
 
+
+def noise_run(folder, cells, header):
     run = folder / "noise"
     simulate(run, "noise", deck("noise.sp", cells, header))
     noise = figures(measure.post_noise, run)
-    found.update(read_noise_uv=noise["read_noise_uv"], reset_ktc_uv=noise["reset_ktc_uv"])
+    return dict(read_noise_uv=noise["read_noise_uv"], reset_ktc_uv=noise["reset_ktc_uv"])
 
+
+def ripple_run(folder, cells, header):
     run = folder / "ripple"
     simulate(run, "ripple", deck("ripple.sp", cells, header))
     ripple = figures(measure.post_ripple, run)
-    found["ripple_gain_10x"] = ripple["ripple_amplitude_mv"] * 1e-3 / measure.RIPPLE
+    return ripple["ripple_amplitude_mv"] * 1e-3 / measure.RIPPLE
+
+
+def block_runs(runs):
+    """Every parameter of the model from the results of the block benches at one corner."""
+    found = dict(runs["gain"])
+    found.update(runs["ramp"])
+    found["dark_drift_mv_s"] = runs["dark"]
+    found["dark_drift_85c_mv_s"] = runs["dark85"]
+    integration = ductreadout.window(OFFSET_FRAME)
+    drift_mv = found["follower_gain"] * found["dark_drift_mv_s"] * integration
+    found["offset_column_mv"] = [offset * 10 / found["gain_10x"] - drift_mv for offset in runs["offset"]]
+    found.update(runs["noise"])
+    found["ripple_gain_10x"] = runs["ripple"]
     return found
 
 
@@ -180,6 +199,35 @@ def transistor_reads(folder, cells, header):
     if sorted(reads) != list(range(10)):
         raise BenchError(f"the 10x frame read pixels {sorted(reads)}, not 0 to 9")
     return reads, currents, frame_cycles
+
+
+def corner_runs(folder, cells, header, temp):
+    """The readout and every block run of one corner. The readout is the longest, so it comes first."""
+    return {
+        "readout": (transistor_reads, (folder, cells, header)),
+        "gain": (gain_run, (folder, cells, header)),
+        "ramp": (ramp_run, (folder, cells, header)),
+        "offset": (offset_run, (folder, cells, header)),
+        "ripple": (ripple_run, (folder, cells, header)),
+        "noise": (noise_run, (folder, cells, header)),
+        "dark": (dark_run, (folder, cells, header, "dark", temp)),
+        "dark85": (dark_run, (folder, cells, header, "dark85", 85.0)),
+    }
+
+
+def side_by_side(jobs, workers=WORKERS):
+    """Results of the jobs, run in this many threads. Each job runs one single-threaded ngspice in a folder
+    of its own. Every job finishes before the first failure in the jobs' order is raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(function, *arguments) for name, (function, arguments) in jobs.items()}
+        concurrent.futures.wait(futures.values())
+    for name, future in futures.items():
+        error = future.exception()
+        if isinstance(error, KeyError):
+            raise BenchError(f"the {name} run printed no figure {error}")
+        if error is not None:
+            raise error
+    return {name: future.result() for name, future in futures.items()}
 
 
 # COMPARISON
@@ -221,7 +269,8 @@ def main():
         netlist = folder / "channel_cells.spice"
         netlist.write_text(cells.read_text() + f"\n.include {STDCELLS}\n")
 
-        found = block_runs(folder, netlist, header, temp)
+        runs = side_by_side(corner_runs(folder, netlist, header, temp))
+        found = block_runs(runs)
         parameters = ductreadout.Parameters(
             corner=corner, temp_c=temp,
             run=f"benches/model.py as the bench model of signoff/ductreadout.toml at corner {corner}, "
@@ -231,7 +280,7 @@ def main():
         ductreadout.save(parameters, folder / "parameters.json")
         channel = ductreadout.Channel(ductreadout.load(folder / "parameters.json", corner))
 
-        reads, currents, frame_cycles = transistor_reads(folder, netlist, header)
+        reads, currents, frame_cycles = runs["readout"]
         modelled = dict(enumerate(channel.read_frame(currents, frame_cycles, 10)))
         errors, worst = compare(modelled, reads)
         offset_spread = spread(found["offset_column_mv"])

@@ -373,3 +373,59 @@ def test_spread_of_equal_offsets_is_zero():
 def test_spread_needs_ten_finite_offsets(offsets):
     with pytest.raises(bench.BenchError):
         bench.spread(offsets)
+
+
+# SIDE BY SIDE RUNS
+
+def test_side_by_side_keeps_each_result_under_its_name():
+    jobs = {"slow": (lambda value: value * 2, (21,)), "quick": (lambda value: -value, (3,))}
+    assert bench.side_by_side(jobs) == {"slow": 42, "quick": -3}
+
+
+def test_side_by_side_raises_the_first_failure_after_every_job_ends(tmp_path):
+    def fail(message):
+        raise bench.BenchError(message)
+
+    def mark(name):
+        (tmp_path / name).write_text("ran")
+
+    jobs = {"first": (fail, ("first failed",)), "second": (fail, ("second failed",)), "third": (mark, ("third",))}
+    with pytest.raises(bench.BenchError, match="first failed"):
+        bench.side_by_side(jobs, workers=1)
+    assert (tmp_path / "third").read_text() == "ran"
+
+
+def test_side_by_side_names_the_run_that_printed_no_figure():
+    def missing():
+        return {}["gain_10x"]
+
+    with pytest.raises(bench.BenchError, match="gain run printed no figure"):
+        bench.side_by_side({"gain": (missing, ())})
+
+
+def block_results(**changes):
+    runs = dict(
+        gain=dict(gain_10x=9.9, gain_1x=0.99, follower_gain=0.98, follower_step_v=0.05),
+        ramp=dict(node_cap_f=412e-15, node_cap_slope_f_v=1e-15, follower_curvature=0.01),
+        dark=1.0, dark85=1.8,
+        offset=[0.1 * k for k in range(10)],
+        noise=dict(read_noise_uv=150.0, reset_ktc_uv=100.0),
+        ripple=2e-4)
+    runs.update(changes)
+    return runs
+
+
+def test_block_runs_refers_offsets_to_the_column_less_dark_drift():
+    found = bench.block_runs(block_results())
+    drift_mv = 0.98 * 1.0 * bench.ductreadout.window(bench.OFFSET_FRAME)
+    assert found["offset_column_mv"][0] == pytest.approx(-drift_mv, rel=1e-9)
+    assert found["offset_column_mv"][9] == pytest.approx(0.9 * 10 / 9.9 - drift_mv, rel=1e-9)
+    assert found["dark_drift_mv_s"] == 1.0 and found["dark_drift_85c_mv_s"] == 1.8
+    assert found["ripple_gain_10x"] == 2e-4 and found["reset_ktc_uv"] == 100.0
+
+
+def test_block_runs_fails_without_a_run():
+    runs = block_results()
+    del runs["noise"]
+    with pytest.raises(KeyError):
+        bench.block_runs(runs)
