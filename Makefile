@@ -29,7 +29,7 @@ flow:
 	$(PYTHON) flow/run.py
 
 # LAYOUT
-layout: build/gds/core.gds build/gds/amplifier.gds build/gds/level_shifter.gds
+layout: build/gds/core.gds build/gds/amplifier.gds build/gds/level_shifter.gds build/gds/supply_detector.gds
 
 build/gds/core.gds: layout/core.py layout/column.py
 	$(PYTHON) layout/core.py
@@ -39,6 +39,9 @@ build/gds/amplifier.gds: layout/amplifier.py layout/ota.py layout/column.py
 
 build/gds/level_shifter.gds: layout/level_shifter.py layout/column.py
 	$(PYTHON) layout/level_shifter.py
+
+build/gds/supply_detector.gds: layout/supply_detector.py layout/level_shifter.py layout/column.py
+	$(PYTHON) layout/supply_detector.py
 
 # Two pixels in one isolated well. LVS holds both resets' bulks to vpw, and the extracted
 # netlist is left in build/extracted/twopixel.spice for reading.
@@ -52,6 +55,7 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/core.gds
 	$(PYTHON) layout/rules.py build/gds/amplifier.gds
 	$(PYTHON) layout/rules.py build/gds/level_shifter.gds
+	$(PYTHON) layout/rules.py build/gds/supply_detector.gds
 
 # BENCH STIMULI
 controls: $(CONTROLS)
@@ -156,6 +160,7 @@ signoff: rtl layout
 	signoff run signoff/core.toml
 	signoff run signoff/amplifier.toml
 	signoff run signoff/level_shifter.toml
+	signoff run signoff/supply_detector.toml
 
 test: unit pending twopixel rules signoff
 

@@ -2,6 +2,7 @@ Amplifier gain at 10x from the column inputs to OUT
 
 .include ../spice/column_bias.sp
 .include ../spice/level_shifter.sp
+.include ../spice/supply_detector.sp
 
 .param t_clamp=4u
 .param t_step=4.1u
@@ -37,8 +38,10 @@ vcontrol_az control_az 0 pwl(0 {vddd} {t_clamp} {vddd} {t_clamp + 2n} 0)
 vcontrol_gain control_gain 0 {vddd}
 xbuffer_az az_digital control_az vddd 0 sg13g2_buf_1
 xbuffer_gain gain_digital control_gain vddd 0 sg13g2_buf_1
-xshift_az az_digital az azb vddd vdda 0 level_shifter
-xshift_gain gain_digital gain gainb vddd vdda 0 level_shifter
+xdetector vddd vddd_off vdda 0 supply_detector
+xline_off vddd_off 0 cparasitic c=60f
+xshift_az az_digital az azb vddd_off vddd vdda 0 level_shifter
+xshift_gain gain_digital gain gainb vddd_off vddd vdda 0 level_shifter
 
 * AMPLIFIER AND LOAD
 xdut colsig colref out vcm az azb gain gainb vbp vbpc vdda 0 amplifier

@@ -1,19 +1,26 @@
 Level shifter delays and static current
 
 .include ../spice/level_shifter.sp
+.include ../spice/supply_detector.sp
 
 * SUPPLIES
 * The driver has a supply of its own, so VDDD carries the shifter's current alone.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vdrv vdrv 0 {vddd}
+* The detector has one too, so VDDA carries the shifter's own current alone.
+vdetector vdetector 0 {vdd}
 
 * STIMULUS
 vstim stim 0 pwl(0 0 20n 0 21n {vddd} 120n {vddd} 121n 0)
 xdrv in stim vdrv 0 sg13g2_buf_1
 
+* DETECTOR
+xdetector vddd vddd_off vdetector 0 supply_detector
+xline_off vddd_off 0 cparasitic c=60f
+
 * SHIFTER AND LOAD
-xdut in out outb vddd vdda 0 level_shifter
+xdut in out outb vddd_off vddd vdda 0 level_shifter
 cout out 0 0.3p
 coutb outb 0 0.3p
 

@@ -1,5 +1,6 @@
 Level shifter start-up in both supply orders, input low and input high
 .include ../spice/level_shifter.sp
+.include ../spice/supply_detector.sp
 
 * SUPPLIES
 * 2 us ramps, the second supply 5 us after the first
@@ -12,9 +13,13 @@ vdigital vddd 0 pwl(0 0 {digital_start} 0 {digital_start + 2u} {vddd})
 xdrive_low in_low 0 vddd 0 sg13g2_buf_1
 xdrive_high in_high vddd vddd 0 sg13g2_buf_1
 
+* DETECTOR
+xdetector vddd vddd_off vdda 0 supply_detector
+xline_off vddd_off 0 cparasitic c=60f
+
 * SHIFTERS
-xlow in_low out_low outb_low vddd vdda 0 level_shifter
-xhigh in_high out_high outb_high vddd vdda 0 level_shifter
+xlow in_low out_low outb_low vddd_off vddd vdda 0 level_shifter
+xhigh in_high out_high outb_high vddd_off vddd vdda 0 level_shifter
 
 * LOADS
 * A control line (20 fF, as in the channel) and a pixel's select or reset gate on each output

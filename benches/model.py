@@ -26,7 +26,7 @@ RAMP_CURRENT = "16n"      # about 0.32 V of node swing over the 8.2 us window, 1
 RAMP_SETTLE = 1e-6        # the column still moves from the release before this
 RAMP_MARGIN = 0.2e-6      # kept clear of the next reset
 OFFSET_FRAME = 250        # cycles, as scripts/sequence.py writes controls_frames.inc
-BLOCK_CELLS = ("core", "amplifier", "level_shifter")
+BLOCK_CELLS = ("core", "amplifier", "level_shifter", "supply_detector")
 
 
 class BenchError(Exception):

@@ -1,6 +1,7 @@
 Sequencer through d_cosim into level shifters
 
 .include ../spice/level_shifter.sp
+.include ../spice/supply_detector.sp
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -41,11 +42,12 @@ xbsel9 sel9 sel9_raw vddd 0 sg13g2_buf_1
 xbrst_ref rst_ref rst_ref_raw vddd 0 sg13g2_buf_1
 
 * LEVEL SHIFTERS
-xlaz az az_hv az_hvb vddd vdda 0 level_shifter
-xlsample sample sample_hv sample_hvb vddd vdda 0 level_shifter
-xlsel0 sel0 sel0_hv sel0_hvb vddd vdda 0 level_shifter
-xlsel9 sel9 sel9_hv sel9_hvb vddd vdda 0 level_shifter
-xlrst_ref rst_ref rst_ref_hv rst_ref_hvb vddd vdda 0 level_shifter
+xdetector vddd vddd_off vdda 0 supply_detector
+xlaz az az_hv az_hvb vddd_off vddd vdda 0 level_shifter
+xlsample sample sample_hv sample_hvb vddd_off vddd vdda 0 level_shifter
+xlsel0 sel0 sel0_hv sel0_hvb vddd_off vddd vdda 0 level_shifter
+xlsel9 sel9 sel9_hv sel9_hvb vddd_off vddd vdda 0 level_shifter
+xlrst_ref rst_ref rst_ref_hv rst_ref_hvb vddd_off vddd vdda 0 level_shifter
 caz az_hv 0 0.3p
 cazb az_hvb 0 0.3p
 csample sample_hv 0 0.3p

@@ -7,189 +7,197 @@ from column import ACTIV, CONT, CUT, METAL1, METAL2, NWELL, POLY, PSD, THICKOX, 
 
 # ROWS
 TAP_Y = (0.2, 0.5)  # substrate tie under the NMOS row
-NMOS_TOP = 2.45  # every NMOS active ends here, facing the gate contacts
-NMOS_CONTACT = NMOS_TOP + 0.4
-PAIR_CONTACT = NMOS_TOP + 0.65  # gates shared by the output NMOS and PMOS
-PMOS_CONTACT = NMOS_TOP + 1.02
-PMOS_BOTTOM = NMOS_TOP + 1.35
-NTAP_Y = (PMOS_BOTTOM + 2.45, PMOS_BOTTOM + 2.75)
-ENCLOSURE = 0.62  # NWell around thick-oxide P+ and ties (NW.c1, NW.e1)
+TAP_TO_NMOS = 0.45
+NMOS_CONTACT = 0.4  # gate contacts of NMOS alone, above the NMOS tops
+PAIR_CONTACT = 0.65  # gates shared by an NMOS and the PMOS above it
+PMOS_CONTACT = 1.02  # gate contacts of PMOS alone, below the PMOS bottoms
+PMOS_BOTTOM = 1.35
+NTAP_GAP = 0.45
+ENCLOSURE = 0.62  # NWell around thick-oxide P+ and ties, and from thick-oxide N+ (NW.c1, NW.e1, NW.d1)
+WELL_SPACE = 1.8  # NW.b1
 PSD_GATE = 0.4  # pSD past a thick-oxide PMOS gate (pSD.i1)
-
-# ROUTING
-# Horizontal joins are on Metal2, vertical ones on Metal1 over the drains or the gates.
-TRACK = {"q": NMOS_TOP - 1.2, "qb": NMOS_TOP - 0.75, "inb": NMOS_TOP - 0.3, "in": NMOS_CONTACT,
-         "inb_p": PMOS_BOTTOM + 1.0}
-
-# COLUMNS
-INPUT_NMOS_X = 0.3
-INPUT_PMOS_X = 0.7
-LATCH_PMOS_X = INPUT_PMOS_X + 1.86 + 2 * ENCLOSURE + 1.8  # the wells 1.8 um apart (NW.b1)
-LATCH_NMOS_X = LATCH_PMOS_X - 1.66  # the latch's drains in line, so that they join straight down
-OUTPUT_X = LATCH_PMOS_X + 5.28 + 0.4
+COLUMN_SPACE = 0.5
+SIDE = 0.34  # contacted diffusion beside a gate
 
 
-def devices(sheet, x, y0, y1, lengths, inner=0.38, end=0.34):
-    """One active from y0 to y1 with vertical gates of the given lengths from x. Draws the diffusion
-    contacts and their Metal1, and returns the diffusion centres, the gate spans and the right edge."""
-    centres, gates = [x + 0.15], []
-    edge = x + end
-    for index, length in enumerate(lengths):
-        gates.append((edge, edge + length))
-        edge += length
-        if index < len(lengths) - 1:
-            centres.append(edge + inner / 2)
-            edge += inner
-    edge += end
-    centres.append(edge - 0.15)
-    sheet.box(ACTIV, x, y0, edge, y1)
-    for centre in centres:
-        sheet.contacts_y(centre, y0 + 0.07, y1 - 0.07)
-        sheet.box(METAL1, centre - 0.11, y0, centre + 0.11, y1)
-    return centres, gates, edge
+class Row:
+    """Devices of one finger each in columns, NMOS on the substrate below and PMOS in their wells
+    above. Gates and drains join on Metal2 tracks under the NMOS row; a drain with no track is a
+    Metal1 strip with a label. NMOS sources go down to the substrate tie, PMOS sources up to their
+    well's tie."""
+
+    def __init__(self, name, columns, tracks, labels):
+        self.sheet = column.Sheet(name)
+        self.columns = columns
+        self.tracks = tracks
+        self.labels = labels
+        self.track_points = {}
+        tallest = max(entry["nmos"][0] for entry in columns if entry.get("nmos"))
+        self.nmos_top = max(TAP_Y[1] + TAP_TO_NMOS + tallest, max(tracks.values()) + 0.5)
+        self.tallest = {}
+        for entry in columns:
+            if entry.get("pmos"):
+                self.tallest[entry["well"]] = max(self.tallest.get(entry["well"], 0.0), entry["pmos"][0])
+        for name_, y in tracks.items():
+            if not TAP_Y[1] + 0.4 <= y <= self.nmos_top - 0.2:
+                raise ValueError(f"track {name_} at {y} lies outside the NMOS row")
+
+    def draw(self):
+        x = 0.3
+        previous_well = None
+        wells = {}
+        for entry in self.columns:
+            well = entry.get("well") if entry.get("pmos") else None
+            if well and previous_well and well != previous_well:
+                x = max(x, wells[previous_well][1] + 2 * ENCLOSURE + WELL_SPACE)
+            right = self.device_column(entry, x)
+            if well:
+                low, high, tallest = wells.get(well, (x, right, 0.0))
+                wells[well] = (min(low, x), max(high, right), max(tallest, entry["pmos"][0]))
+                previous_well = well
+            x = right + COLUMN_SPACE
+        self.right = x - COLUMN_SPACE
+        for well, (x0, x1, tallest) in wells.items():
+            self.well(well, x0, x1, tallest)
+        self.substrate_tie()
+        for name, y in self.tracks.items():
+            self.track(name, y)
+        self.thick_oxide()
+        return self.sheet.cell
+
+    # DEVICES
+
+    def active(self, x, y0, y1, length, end):
+        """One gate of the given length with a contacted diffusion each side. Returns the source and
+        drain centres, the gate span and the right edge."""
+        gate = (x + end, x + end + length)
+        right = gate[1] + end
+        self.sheet.box(ACTIV, x, y0, right, y1)
+        centres = (x + 0.15, right - 0.15)
+        for centre in centres:
+            self.sheet.contacts_y(centre, y0 + 0.07, y1 - 0.07)
+            self.sheet.box(METAL1, centre - 0.11, y0, centre + 0.11, y1)
+        return centres, gate, right
+
+    def via_to(self, net, x):
+        self.sheet.square(VIA1, x, self.tracks[net], VIA)
+        self.track_points.setdefault(net, []).append(x)
+
+    def device_column(self, entry, x):
+        top = self.nmos_top
+        nmos, pmos = entry.get("nmos"), entry.get("pmos")
+        gate_net, drain_net = entry["gate"], entry["drain"]
+        right, drain_x, spans = x, None, []
+        low, high = None, None
+        if nmos:
+            width, length = nmos
+            (source, drain_x), gate, right = self.active(x, top - width, top, length, SIDE)
+            spans.append(gate)
+            self.sheet.box(POLY, gate[0], top - width - 0.18, gate[1], top + 0.15 +
+                           (PAIR_CONTACT if pmos else NMOS_CONTACT))
+            self.sheet.box(METAL1, source - 0.11, TAP_Y[1], source + 0.11, top)
+            low, high = top - width, top
+        if pmos:
+            width, length = pmos
+            end = SIDE + (nmos[1] - length) / 2 if nmos else SIDE
+            bottom = top + PMOS_BOTTOM
+            (source, pmos_drain), gate, pmos_right = self.active(x, bottom, bottom + width, length, end)
+            right = max(right, pmos_right)
+            drain_x = pmos_drain if drain_x is None else drain_x
+            spans.append(gate)
+            middle = (gate[0] + gate[1]) / 2
+            start = top + (PAIR_CONTACT if nmos else PMOS_CONTACT) - 0.15
+            self.sheet.box(POLY, middle - length / 2, start, middle + length / 2, bottom + width + 0.18)
+            self.sheet.box(METAL1, source - 0.11, bottom, source + 0.11, bottom + self.tallest[entry["well"]] + NTAP_GAP)
+            low = bottom if low is None else low
+            high = bottom + width
+        gate = spans[0]
+        gate_x = (gate[0] + gate[1]) / 2
+        contact = top + (PAIR_CONTACT if nmos and pmos else NMOS_CONTACT if nmos else PMOS_CONTACT)
+
+        # gate contact and its strip down to the gate's track
+        self.sheet.square(CONT, gate_x, contact, CUT)
+        self.sheet.box(POLY, gate_x - 0.15, contact - 0.15, gate_x + 0.15, contact + 0.15)
+        if gate_net in self.tracks:
+            self.sheet.box(METAL1, gate_x - 0.105, self.tracks[gate_net] - 0.15, gate_x + 0.105, contact + 0.13)
+            self.via_to(gate_net, gate_x)
+        else:
+            self.sheet.box(METAL1, gate_x - 0.105, contact - 0.13, gate_x + 0.105, contact + 0.13)
+            self.sheet.label(METAL1, gate_net, gate_x, contact)
+
+        # drain strip, through the gap between the rows and down to its track
+        if drain_net in self.tracks:
+            low = min(low, self.tracks[drain_net] - 0.15)
+            self.via_to(drain_net, drain_x)
+        self.sheet.box(METAL1, drain_x - 0.11, low, drain_x + 0.11, high)
+        if drain_net in self.labels:
+            self.sheet.label(METAL1, drain_net, drain_x, (low + high) / 2)
+        return right
+
+    # TIES AND WELLS
+
+    def well(self, name, x0, x1, tallest):
+        bottom = self.nmos_top + PMOS_BOTTOM
+        tie = bottom + tallest + NTAP_GAP
+        self.sheet.box(ACTIV, x0, tie, x1, tie + 0.3)
+        self.sheet.contacts_x(x0 + 0.07, x1 - 0.07, tie + 0.15)
+        self.sheet.box(METAL1, x0, tie - 0.05, x1, tie + 0.35)
+        self.sheet.label(METAL1, name, x0 + 0.3, tie + 0.15)
+        self.sheet.box(NWELL, x0 - ENCLOSURE, bottom - ENCLOSURE, x1 + ENCLOSURE, tie + 0.3 + ENCLOSURE)
+        self.sheet.box(PSD, x0 - 0.18, bottom - PSD_GATE, x1 + 0.18, bottom + tallest + PSD_GATE)
+
+    def substrate_tie(self):
+        left, right = 0.3, self.right
+        self.sheet.box(ACTIV, left, TAP_Y[0], right, TAP_Y[1])
+        self.sheet.box(PSD, left - 0.03, TAP_Y[0] - 0.03, right + 0.03, TAP_Y[1] + 0.03)
+        self.sheet.contacts_x(left + 0.07, right - 0.07, sum(TAP_Y) / 2)
+        self.sheet.box(METAL1, left, TAP_Y[0] - 0.05, right, TAP_Y[1] + 0.05)
+        self.sheet.label(METAL1, "vss", left + 0.3, sum(TAP_Y) / 2)
+
+    def track(self, name, y):
+        points = self.track_points.get(name, [])
+        if len(points) < 2 and name not in self.labels:
+            raise ValueError(f"track {name} joins {len(points)} terminals")
+        x0, x1 = min(points), max(points)
+        if name in self.labels:
+            x0 = 0.45  # ports run to the cell's left edge
+        self.sheet.box(METAL2, x0 - 0.15, y - 0.1, x1 + 0.15, y + 0.1)
+        if name in self.labels:
+            self.sheet.label(METAL2, name, (x0 + x1) / 2, y)
+
+    def thick_oxide(self):
+        """Over the whole cell and 0.27 um past every active (TGO.a)."""
+        (x0, y0), (x1, y1) = self.sheet.cell.bounding_box()
+        corners = [point for polygon in self.sheet.cell.polygons if (polygon.layer, polygon.datatype) == ACTIV
+                   for point in polygon.points]
+        xs, ys = [x for x, _ in corners], [y for _, y in corners]
+        self.sheet.box(THICKOX, min(x0, min(xs) - 0.27), min(y0, min(ys) - 0.27),
+                       max(x1, max(xs) + 0.27), max(y1, max(ys) + 0.27))
 
 
-def gate_contact(sheet, cx, cy, via=False, low=None, high=None):
-    """A poly contact with a Metal1 pad 0.21 wide, stretched to low or high when given."""
-    sheet.square(CONT, cx, cy, CUT)
-    sheet.box(METAL1, cx - 0.105, low if low is not None else cy - 0.15, cx + 0.105,
-              high if high is not None else cy + 0.3)
-    if via:
-        sheet.square(VIA1, cx, cy, VIA)
-
-
-def track(sheet, name, x0, x1, vias):
-    y = TRACK[name]
-    sheet.box(METAL2, x0 - 0.15, y - 0.1, x1 + 0.15, y + 0.1)
-    for x in vias:
-        sheet.square(VIA1, x, y, VIA)
-
-
-def ntap(sheet, x0, x1):
-    sheet.box(ACTIV, x0, NTAP_Y[0], x1, NTAP_Y[1])
-    sheet.contacts_x(x0 + 0.07, x1 - 0.07, sum(NTAP_Y) / 2)
-    sheet.box(METAL1, x0, NTAP_Y[0] - 0.05, x1, NTAP_Y[1] + 0.05)
+# SHIFTER
+# Columns from the left: the input inverter in the VDDD well, the NMOS of the latch, the latch's
+# pull-ups and the two output inverters in the VDDA well.
+COLUMNS = [
+    {"nmos": (1.0, 0.45), "pmos": (3.0, 0.4), "well": "vddd", "gate": "in", "drain": "inb"},
+    {"nmos": (6.0, 0.45), "gate": "in", "drain": "qb"},
+    {"nmos": (6.0, 0.45), "gate": "inb", "drain": "q"},
+    {"nmos": (0.3, 0.45), "gate": "vddd_off", "drain": "q"},
+    {"pmos": (0.5, 2.0), "well": "vdda", "gate": "qb", "drain": "q"},
+    {"pmos": (0.5, 2.0), "well": "vdda", "gate": "q", "drain": "qb"},
+    {"nmos": (0.3, 0.45), "pmos": (0.9, 0.4), "well": "vdda", "gate": "qb", "drain": "out"},
+    {"nmos": (0.3, 0.45), "pmos": (0.9, 0.4), "well": "vdda", "gate": "q", "drain": "outb"},
+]
+TRACKS = {"in": 1.5, "inb": 2.0, "q": 2.5, "qb": 3.0, "vddd_off": 3.5}
+LABELS = {"in", "vddd_off", "out", "outb"}
 
 
 def draw():
-    sheet = column.Sheet("level_shifter")
-
-    # NMOS ROW
-    # input inverter: vss, in, inb
-    input_n, (input_gate,), _ = devices(sheet, INPUT_NMOS_X, NMOS_TOP - 1.0, NMOS_TOP, [0.45])
-    # set and reset, four fingers each: q, inb, vss, in, qb, in, vss, inb, q and again
-    latch_n, latch_gates, _ = devices(sheet, LATCH_NMOS_X, NMOS_TOP - 1.5, NMOS_TOP, [0.45] * 8)
-    # output NMOS, two fingers each: vss, qb, out, qb, vss, q, outb, q, vss
-    output_n, output_gates, output_right = devices(sheet, OUTPUT_X, NMOS_TOP - 0.75, NMOS_TOP, [0.45] * 4)
-
-    # PMOS ROW
-    # input inverter on vddd: inb, in, vddd, in, inb
-    input_p, input_p_gates, input_p_right = devices(sheet, INPUT_PMOS_X, PMOS_BOTTOM, PMOS_BOTTOM + 1.5, [0.4] * 2)
-    # latch pull-ups: drain qb, gate q, vdda, gate qb, drain q
-    latch_p, latch_p_gates, _ = devices(sheet, LATCH_PMOS_X, PMOS_BOTTOM, PMOS_BOTTOM + 0.5, [2.0] * 2, inner=0.6)
-    # output PMOS on the output NMOS's gate pitch, so that their gates run through
-    output_p, _, _ = devices(sheet, OUTPUT_X, PMOS_BOTTOM, PMOS_BOTTOM + 2.0, [0.4] * 4, inner=0.43, end=0.365)
-
-    # GATES
-    sheet.box(POLY, input_gate[0], NMOS_TOP - 1.18, input_gate[1], NMOS_CONTACT + 0.15)
-    for x0, x1 in latch_gates:
-        sheet.box(POLY, x0, NMOS_TOP - 1.68, x1, NMOS_CONTACT + 0.15)
-    for first in (1, 5):
-        sheet.box(POLY, latch_gates[first][0], NMOS_CONTACT - 0.15, latch_gates[first + 1][1], NMOS_CONTACT + 0.15)
-
-    for x0, x1 in input_p_gates:
-        sheet.box(POLY, x0, PMOS_CONTACT - 0.15, x1, PMOS_BOTTOM + 1.68)
-    sheet.box(POLY, input_p_gates[0][0], PMOS_CONTACT - 0.15, input_p_gates[1][1], PMOS_CONTACT + 0.15)
-    for x0, x1 in latch_p_gates:
-        sheet.box(POLY, x0, PMOS_CONTACT - 0.15, x1, PMOS_BOTTOM + 0.68)
-
-    for x0, x1 in output_gates:
-        sheet.box(POLY, x0, NMOS_TOP - 0.93, x1, PAIR_CONTACT + 0.15)
-        middle = (x0 + x1) / 2
-        sheet.box(POLY, middle - 0.2, PAIR_CONTACT - 0.15, middle + 0.2, PMOS_BOTTOM + 2.18)
-    for first, second in ((0, 1), (2, 3)):
-        sheet.box(POLY, output_gates[first][0], PAIR_CONTACT - 0.15, output_gates[second][1], PAIR_CONTACT + 0.15)
-
-    def centre(span):
-        return (span[0] + span[1]) / 2
-
-    # IN
-    # Gate contacts sit over the gates, which leaves the drains free to rise into the gap.
-    gate_contact(sheet, centre(input_gate), NMOS_CONTACT, via=True)
-    in_pmos_x = input_p[1]
-    gate_contact(sheet, in_pmos_x, PMOS_CONTACT, low=NMOS_CONTACT - 0.15, high=PMOS_CONTACT + 0.13)
-    sheet.square(VIA1, in_pmos_x, NMOS_CONTACT, VIA)
-    in_latch = [centre(latch_gates[1]), centre(latch_gates[5])]
-    for x in in_latch:
-        gate_contact(sheet, x, NMOS_CONTACT, via=True)
-    track(sheet, "in", centre(input_gate), in_latch[-1], [])
-    sheet.label(METAL2, "in", (centre(input_gate) + in_pmos_x) / 2, TRACK["in"])
-
-    # INB
-    inb_latch = [centre(latch_gates[k]) for k in (0, 3, 4, 7)]
-    for x in inb_latch:
-        gate_contact(sheet, x, NMOS_CONTACT, low=TRACK["inb"] - 0.15)
-    sheet.box(METAL1, input_p[2] - 0.11, TRACK["inb"] - 0.15, input_p[2] + 0.11, PMOS_BOTTOM)
-    track(sheet, "inb", input_n[1], inb_latch[-1], [input_n[1], input_p[2], *inb_latch])
-    track(sheet, "inb_p", input_p[0], input_p[2], [input_p[0], input_p[2]])
-
-    # Q AND QB
-    # The pull-ups' drains run straight down into the pull-downs' qb and q drains, and their gates
-    # come down to the tracks over the two set gates that carry no contact.
-    for x in (latch_p[0], latch_p[2]):
-        sheet.box(METAL1, x - 0.11, NMOS_TOP, x + 0.11, PMOS_BOTTOM)
-    q_gate, qb_gate = centre(latch_gates[2]), centre(latch_gates[6])
-    output_qb, output_q = centre(output_gates[0]), centre(output_gates[3])
-    gate_contact(sheet, q_gate, PMOS_CONTACT, low=TRACK["q"] - 0.15, high=PMOS_CONTACT + 0.13)
-    gate_contact(sheet, qb_gate, PMOS_CONTACT, low=TRACK["qb"] - 0.15, high=PMOS_CONTACT + 0.13)
-    gate_contact(sheet, output_qb, PAIR_CONTACT, low=TRACK["qb"] - 0.15, high=PAIR_CONTACT + 0.22)
-    gate_contact(sheet, output_q, PAIR_CONTACT, low=TRACK["q"] - 0.15, high=PAIR_CONTACT + 0.22)
-    track(sheet, "q", latch_n[0], output_q, [latch_n[0], latch_n[4], latch_n[8], q_gate, output_q])
-    track(sheet, "qb", latch_n[2], output_qb, [latch_n[2], latch_n[6], qb_gate, output_qb])
-
-    # OUT AND OUTB
-    for index, name in ((1, "out"), (3, "outb")):
-        x = output_n[index]
-        sheet.box(METAL1, x - 0.11, NMOS_TOP - 0.75, x + 0.11, PMOS_BOTTOM + 2.0)
-        sheet.label(METAL1, name, x, PAIR_CONTACT)
-
-    # VSS
-    left, right = INPUT_NMOS_X, output_right
-    sheet.box(ACTIV, left, TAP_Y[0], right, TAP_Y[1])
-    sheet.box(PSD, left - 0.03, TAP_Y[0] - 0.03, right + 0.03, TAP_Y[1] + 0.03)
-    sheet.contacts_x(left + 0.07, right - 0.07, sum(TAP_Y) / 2)
-    sheet.box(METAL1, left, TAP_Y[0] - 0.05, right, TAP_Y[1] + 0.05)
-    sheet.label(METAL1, "vss", left + 0.3, sum(TAP_Y) / 2)
-    sources = [(input_n[0], NMOS_TOP - 1.0)] + [(latch_n[k], NMOS_TOP - 1.5) for k in (1, 3, 5, 7)]
-    sources += [(output_n[k], NMOS_TOP - 0.75) for k in (0, 2, 4)]
-    for x, top in sources:
-        sheet.box(METAL1, x - 0.11, TAP_Y[1], x + 0.11, top)
-
-    # SUPPLY WELLS
-    wells = {"vddd": (INPUT_PMOS_X, input_p_right, [input_p[1]]),
-             "vdda": (LATCH_PMOS_X, output_right, [latch_p[1], output_p[0], output_p[2], output_p[4]])}
-    for name, (x0, x1, strips) in wells.items():
-        ntap(sheet, x0, x1)
-        sheet.label(METAL1, name, x0 + 0.3, sum(NTAP_Y) / 2)
-        for x in strips:
-            sheet.box(METAL1, x - 0.11, PMOS_BOTTOM, x + 0.11, NTAP_Y[0])
-        sheet.box(NWELL, x0 - ENCLOSURE, PMOS_BOTTOM - ENCLOSURE, x1 + ENCLOSURE, NTAP_Y[1] + ENCLOSURE)
-        sheet.box(PSD, x0 - 0.18, PMOS_BOTTOM - PSD_GATE, x1 + 0.18,
-                  PMOS_BOTTOM + (2.0 if name == "vdda" else 1.5) + PSD_GATE)
-
-    # THICK OXIDE
-    # over the whole cell and 0.27 um past every active (TGO.a)
-    (x0, y0), (x1, y1) = sheet.cell.bounding_box()
-    corners = [point for polygon in sheet.cell.polygons if (polygon.layer, polygon.datatype) == ACTIV
-               for point in polygon.points]
-    xs, ys = [x for x, _ in corners], [y for _, y in corners]
-    sheet.box(THICKOX, min(x0, min(xs) - 0.27), min(y0, min(ys) - 0.27),
-              max(x1, max(xs) + 0.27), max(y1, max(ys) + 0.27))
-    return sheet.cell
+    return Row("level_shifter", COLUMNS, TRACKS, LABELS).draw()
 
 
 def main():
-    column.write(draw(), __file__, "level_shifter", (5.0, 3.2), [NWELL, ACTIV, PSD, POLY, METAL1, METAL2])
+    column.write(draw(), __file__, "level_shifter", (5.0, 3.6), [NWELL, ACTIV, PSD, POLY, METAL1, METAL2])
 
 
 if __name__ == "__main__":

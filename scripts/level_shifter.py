@@ -8,6 +8,7 @@ from measure import MeasureError, edges, run_post, settings, table  # noqa: E402
 
 COLUMNS = ["time", "in", "out", "outb", "analog_current", "digital_current"]
 SETUP = ["vdda", "vddd", "high_from", "high_to", "low_from", "low_to"]
+WINDOWS = ("held", "operating", "fallen")
 
 
 # EDGES AND DELAYS
@@ -97,11 +98,79 @@ def post(folder):
         print(f"static_{supply}_na = {worst(states)[1] * 1e9:.5g}")
 
 
+# KNOWN STATE
+
+def window_extremes(time, signals, start, end):
+    """Largest magnitude of each signal inside the window."""
+    if not (time[0] <= start < end <= time[-1]):
+        raise MeasureError(f"the window {start:.4g} to {end:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError(f"the window {start:.4g} to {end:.4g} s holds under two points")
+    return {name: float(np.max(np.abs(signal[inside]))) for name, signal in signals.items()}
+
+
+def known_state_levels(data, count, start, end):
+    """For each input state, the worst out above VSS and the worst outb below VDDA over the bank."""
+    time, supply = data["time"], data["vdda"]
+    levels = {}
+    for state in ("high", "low"):
+        outs = {f"out_{state}{k}": data[f"out_{state}{k}"] for k in range(count)}
+        drops = {f"outb_{state}{k}": supply - data[f"outb_{state}{k}"] for k in range(count)}
+        levels[state] = (max(window_extremes(time, outs, start, end).values()),
+                         max(window_extremes(time, drops, start, end).values()))
+    return levels
+
+
+def following(data, count, start, end):
+    """Fails unless every shifter holds its input's state, within a tenth of VDDA, over the window."""
+    time, supply = data["time"], data["vdda"]
+    lowest = float(np.min(supply[(time >= start) & (time <= end)], initial=np.inf))
+    for state in ("high", "low"):
+        for k in range(count):
+            out, outb = data[f"out_{state}{k}"], data[f"outb_{state}{k}"]
+            high, low = (out, outb) if state == "high" else (outb, out)
+            errors = window_extremes(time, {"high": supply - high, "low": low}, start, end)
+            if max(errors.values()) > 0.1 * lowest:
+                raise MeasureError(f"shifter {state}{k} does not hold its input's state in operation")
+
+
+def post_known_state(folder):
+    setup = settings(folder / "known_state_setup.txt")
+    names = ["shifters"] + [f"{window}_{edge}" for window in WINDOWS for edge in ("from", "to")]
+    missing = [name for name in names if name not in setup]
+    if missing:
+        raise MeasureError(f"known_state_setup.txt has no {', '.join(missing)}")
+    count = int(setup["shifters"])
+    if count < 1 or count != setup["shifters"]:
+        raise MeasureError(f"known_state_setup.txt gives {setup['shifters']} shifters")
+    columns = ["time", "vdda", "analog_current"]
+    columns += [f"{name}_{state}{k}" for state in ("high", "low") for k in range(count) for name in ("out", "outb")]
+    data = table(folder / "known_state.txt", columns)
+    time = data["time"]
+    windows = {window: (setup[f"{window}_from"], setup[f"{window}_to"]) for window in WINDOWS}
+
+    following(data, count, *windows["operating"])
+    held = known_state_levels(data, count, *windows["held"])
+    fallen = known_state_levels(data, count, *windows["fallen"])
+    print(f"held_out_v = {max(held['high'][0], held['low'][0]):.5g}")
+    print(f"held_outb_drop_v = {max(held['high'][1], held['low'][1]):.5g}")
+    for state in ("high", "low"):
+        print(f"fall_{state}_out_v = {fallen[state][0]:.5g}")
+        print(f"fall_{state}_outb_drop_v = {fallen[state][1]:.5g}")
+
+    currents = {window: average(time, data["analog_current"], *span) for window, span in windows.items()}
+    for window, value in currents.items():
+        print(f"{window}_vdda_ua = {value * 1e6:.5g}")
+    print(f"known_state_vdda_ua = {worst({key: currents[key] for key in ('held', 'fallen')})[1] * 1e6:.5g}")
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: level_shifter.py (reads $SIGNOFF_DIR)", file=sys.stderr)
+    posts = {"delay": post, "known_state": post_known_state}
+    if len(argv) > 2 or (len(argv) == 2 and argv[1] not in posts):
+        print(f"usage: level_shifter.py [{'|'.join(posts)}] (reads $SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    return run_post(post)
+    return run_post(posts[argv[1] if len(argv) == 2 else "delay"])
 
 
 if __name__ == "__main__":

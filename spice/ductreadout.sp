@@ -6,30 +6,34 @@
 xchannel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high az_high az_low gain_high gain_low colsig colref vbp vbpc vrst vpw vcm ibias out vdda vss channel
 
 * LEVEL SHIFTERS
-xshift_rst0 rst0 rst_high0 rst_low0 vddd vdda vss level_shifter
-xshift_rst1 rst1 rst_high1 rst_low1 vddd vdda vss level_shifter
-xshift_rst2 rst2 rst_high2 rst_low2 vddd vdda vss level_shifter
-xshift_rst3 rst3 rst_high3 rst_low3 vddd vdda vss level_shifter
-xshift_rst4 rst4 rst_high4 rst_low4 vddd vdda vss level_shifter
-xshift_rst5 rst5 rst_high5 rst_low5 vddd vdda vss level_shifter
-xshift_rst6 rst6 rst_high6 rst_low6 vddd vdda vss level_shifter
-xshift_rst7 rst7 rst_high7 rst_low7 vddd vdda vss level_shifter
-xshift_rst8 rst8 rst_high8 rst_low8 vddd vdda vss level_shifter
-xshift_rst9 rst9 rst_high9 rst_low9 vddd vdda vss level_shifter
-xshift_sel0 sel0 sel_high0 sel_low0 vddd vdda vss level_shifter
-xshift_sel1 sel1 sel_high1 sel_low1 vddd vdda vss level_shifter
-xshift_sel2 sel2 sel_high2 sel_low2 vddd vdda vss level_shifter
-xshift_sel3 sel3 sel_high3 sel_low3 vddd vdda vss level_shifter
-xshift_sel4 sel4 sel_high4 sel_low4 vddd vdda vss level_shifter
-xshift_sel5 sel5 sel_high5 sel_low5 vddd vdda vss level_shifter
-xshift_sel6 sel6 sel_high6 sel_low6 vddd vdda vss level_shifter
-xshift_sel7 sel7 sel_high7 sel_low7 vddd vdda vss level_shifter
-xshift_sel8 sel8 sel_high8 sel_low8 vddd vdda vss level_shifter
-xshift_sel9 sel9 sel_high9 sel_low9 vddd vdda vss level_shifter
-xshift_rstref rstref rstref_high rstref_low vddd vdda vss level_shifter
-xshift_selref selref selref_high selref_low vddd vdda vss level_shifter
-xshift_az az az_high az_low vddd vdda vss level_shifter
-xshift_gain gain gain_high gain_low vddd vdda vss level_shifter
+* One detector of VDDD holds every shifter at out low, outb high while VDDD is off.
+xdetector vddd vddd_off vdda vss supply_detector
+* route along the bank of 24 shifters and their hold gates
+xwire_vddd_off vddd_off vss cparasitic c=60f
+xshift_rst0 rst0 rst_high0 rst_low0 vddd_off vddd vdda vss level_shifter
+xshift_rst1 rst1 rst_high1 rst_low1 vddd_off vddd vdda vss level_shifter
+xshift_rst2 rst2 rst_high2 rst_low2 vddd_off vddd vdda vss level_shifter
+xshift_rst3 rst3 rst_high3 rst_low3 vddd_off vddd vdda vss level_shifter
+xshift_rst4 rst4 rst_high4 rst_low4 vddd_off vddd vdda vss level_shifter
+xshift_rst5 rst5 rst_high5 rst_low5 vddd_off vddd vdda vss level_shifter
+xshift_rst6 rst6 rst_high6 rst_low6 vddd_off vddd vdda vss level_shifter
+xshift_rst7 rst7 rst_high7 rst_low7 vddd_off vddd vdda vss level_shifter
+xshift_rst8 rst8 rst_high8 rst_low8 vddd_off vddd vdda vss level_shifter
+xshift_rst9 rst9 rst_high9 rst_low9 vddd_off vddd vdda vss level_shifter
+xshift_sel0 sel0 sel_high0 sel_low0 vddd_off vddd vdda vss level_shifter
+xshift_sel1 sel1 sel_high1 sel_low1 vddd_off vddd vdda vss level_shifter
+xshift_sel2 sel2 sel_high2 sel_low2 vddd_off vddd vdda vss level_shifter
+xshift_sel3 sel3 sel_high3 sel_low3 vddd_off vddd vdda vss level_shifter
+xshift_sel4 sel4 sel_high4 sel_low4 vddd_off vddd vdda vss level_shifter
+xshift_sel5 sel5 sel_high5 sel_low5 vddd_off vddd vdda vss level_shifter
+xshift_sel6 sel6 sel_high6 sel_low6 vddd_off vddd vdda vss level_shifter
+xshift_sel7 sel7 sel_high7 sel_low7 vddd_off vddd vdda vss level_shifter
+xshift_sel8 sel8 sel_high8 sel_low8 vddd_off vddd vdda vss level_shifter
+xshift_sel9 sel9 sel_high9 sel_low9 vddd_off vddd vdda vss level_shifter
+xshift_rstref rstref rstref_high rstref_low vddd_off vddd vdda vss level_shifter
+xshift_selref selref selref_high selref_low vddd_off vddd vdda vss level_shifter
+xshift_az az az_high az_low vddd_off vddd vdda vss level_shifter
+xshift_gain gain gain_high gain_low vddd_off vddd vdda vss level_shifter
 .ends ductreadout
 
 .subckt channel pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pdref rst_high0 rst_high1 rst_high2 rst_high3 rst_high4 rst_high5 rst_high6 rst_high7 rst_high8 rst_high9 sel_high0 sel_high1 sel_high2 sel_high3 sel_high4 sel_high5 sel_high6 sel_high7 sel_high8 sel_high9 rstref_high selref_high az_high az_low gain_high gain_low colsig colref vbp vbpc vrst vpw vcm ibias out vdda vss

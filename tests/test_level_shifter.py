@@ -92,3 +92,59 @@ def test_post_reads_the_good_case(capsys, monkeypatch):
 def test_post_fails_on_bad_input(case, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
     assert level_shifter.main(["level_shifter.py"]) == 1
+
+
+# KNOWN STATE
+
+def bank(high_out, low_out):
+    """A record of one shifter each way, out as given and outb at the 3 V rail."""
+    time = np.array([0.0, 1.0, 2.0])
+    return {"time": time, "vdda": np.full(3, 3.0),
+            "out_high0": np.full(3, high_out), "outb_high0": np.full(3, 3.0),
+            "out_low0": np.full(3, low_out), "outb_low0": np.full(3, 3.0)}
+
+
+def test_known_state_levels_keep_each_input_apart_in_either_order():
+    levels = level_shifter.known_state_levels(bank(0.02, 0.07), 1, 0.0, 2.0)
+    assert levels["high"] == pytest.approx((0.02, 0.0))
+    assert levels["low"] == pytest.approx((0.07, 0.0))
+    levels = level_shifter.known_state_levels(bank(0.07, 0.02), 1, 0.0, 2.0)
+    assert levels["high"] == pytest.approx((0.07, 0.0))
+    assert levels["low"] == pytest.approx((0.02, 0.0))
+
+
+def test_window_extremes_take_the_magnitude():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    found = level_shifter.window_extremes(time, {"a": np.array([0.0, -0.3, 0.2, 5.0])}, 0.0, 2.0)
+    assert found["a"] == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        level_shifter.window_extremes(time, {"a": time}, 2.0, 4.0)
+
+
+def test_known_state_post_reads_the_good_case(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "known_state_good"))
+    assert level_shifter.main(["level_shifter.py", "known_state"]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    # held: out worst on a low-input shifter, outb worst on a high-input one
+    assert figures["held_out_v"] == pytest.approx(0.06)
+    assert figures["held_outb_drop_v"] == pytest.approx(0.05)
+    assert figures["fall_high_out_v"] == pytest.approx(0.04)
+    assert figures["fall_high_outb_drop_v"] == pytest.approx(0.1)
+    assert figures["fall_low_out_v"] == pytest.approx(0.005)
+    assert figures["fall_low_outb_drop_v"] == pytest.approx(0.03)
+    # the 1 mA spikes between the windows stay out of every average
+    assert figures["held_vdda_ua"] == pytest.approx(0.002)
+    assert figures["operating_vdda_ua"] == pytest.approx(1.0)
+    assert figures["fallen_vdda_ua"] == pytest.approx(0.004)
+    assert figures["known_state_vdda_ua"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("case", ["known_state_missing", "known_state_garbled", "known_state_no_window",
+                                  "known_state_swapped"])
+def test_known_state_post_fails_on_bad_input(case, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / case))
+    assert level_shifter.main(["level_shifter.py", "known_state"]) == 1
+
+
+def test_post_names_a_known_mode():
+    assert level_shifter.main(["level_shifter.py", "static"]) == 2
