@@ -34,7 +34,9 @@ aseq [low low low low low low low low low low low low low low low low
 + [dvalid dpixel3 dpixel2 dpixel1 dpixel0 dsample dgain daz drstref dselref
 + drst9 drst8 drst7 drst6 drst5 drst4 drst3 drst2 drst1 drst0
 + dsel9 dsel8 dsel7 dsel6 dsel5 dsel4 dsel3 dsel2 dsel1 dsel0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* The outputs leave 1.62 ns after the clock edge, not 1 ns, so that each control edge lands where a
+* kit sg13g2_buf_1 driven by a 1 ns edge put it at tt.
+.model sequencer d_cosim delay=1.62n simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
 adac [drst0 drst1 drst2 drst3 drst4 drst5 drst6 drst7 drst8 drst9
 + dsel0 dsel1 dsel2 dsel3 dsel4 dsel5 dsel6 dsel7 dsel8 dsel9 drstref dselref daz dgain]
@@ -43,5 +45,5 @@ adac [drst0 drst1 drst2 drst3 drst4 drst5 drst6 drst7 drst8 drst9
 + control_sel4 control_sel5 control_sel6 control_sel7 control_sel8 control_sel9
 + control_rstref control_selref control_az control_gain] to_analog
 adac_status [dsample dvalid dpixel0 dpixel1 dpixel2 dpixel3] [sample valid pixel0 pixel1 pixel2 pixel3] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=0.16n t_fall=0.12n)
 

@@ -75,14 +75,21 @@ def samples(states):
     return [(cycle, state["pixel"]) for cycle, state in enumerate(states) if state["sample"]]
 
 
-def pwl(states, name, vddd="vddd", delay_ns=2.0, edge_ns=2.0, start_ns=0.0):
+# Delay and ramp of each edge, in ns after the clock edge, as a kit sg13g2_buf_1 driving a level
+# shifter's input gives them at tt from a 2 ns edge starting 2 ns after the clock edge.
+RISE_NS = (3.165, 0.18)
+FALL_NS = (3.175, 0.15)
+
+
+def pwl(states, name, vddd="vddd", rise_ns=RISE_NS, fall_ns=FALL_NS, start_ns=0.0):
     """A PWL source for one control, switching after each clock edge."""
     points = [(0.0, states[0][name])]
     for cycle in range(1, len(states)):
         if states[cycle][name] != states[cycle - 1][name]:
+            delay_ns, edge_ns = rise_ns if states[cycle][name] else fall_ns
             time = start_ns + cycle * CLOCK_NS + delay_ns
             points += [(time, states[cycle - 1][name]), (time + edge_ns, states[cycle][name])]
-    text = " ".join(f"{time:g}n {{{level}*{vddd}}}" for time, level in points)
+    text = " ".join(f"{time:.3f}".rstrip("0").rstrip(".") + f"n {{{level}*{vddd}}}" for time, level in points)
     return f"vcontrol_{name} control_{name} 0 pwl({text})"
 
 
