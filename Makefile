@@ -1,10 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/ductreadout.toml
 comma := ,
-SCENARIOS := frames long single slot settle quiet
+SCENARIOS := frames lead long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
+LINE_SCENARIOS := lead slot
+LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
-.PHONY: all sizing levels controls rtl flow layout twopixel rules readout parameters review crossings linearity integration \
+.PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow layout twopixel rules readout parameters review crossings linearity integration \
 	curves transfer dark-sweep injection test unit signoff pending clean
 
 all: rtl sizing
@@ -54,10 +56,21 @@ rules: layout
 	$(PYTHON) layout/rules.py build/gds/level_shifter.gds
 
 # BENCH STIMULI
-controls: $(CONTROLS)
+controls: $(CONTROLS) $(LINES)
 
 benches/controls_%.inc: scripts/sequence.py
 	$(PYTHON) scripts/sequence.py $* --out $@
+
+benches/lines_%.inc: scripts/sequence.py
+	$(PYTHON) scripts/sequence.py $* --lines --out $@
+
+# The line sources of the mismatch samples take their levels, edges and resistance from the extracted
+# level shifter at tt. Rerun after every change to the shifter and commit benches/shifter_output.inc.
+SHIFTER_RUN := build/signoff/mismatch.sim.shifter_output/spec/shifter_output/tt
+
+shifter-output: layout
+	signoff sim review/mismatch.toml shifter_output --corner tt
+	SIGNOFF_DIR=$(SHIFTER_RUN) $(PYTHON) scripts/shifter_output.py --write benches/shifter_output.inc
 
 # MAIN JOB
 READOUT_RUN := build/signoff/ductreadout.sim.readout/spec/readout/tt
@@ -90,6 +103,34 @@ review: rtl
 	signoff sim review/review.toml dark_vpw_open --corner tt --at temp=85 > build/dark_vpw_open.txt
 	signoff sim review/review.toml startup_vpw --corner tt > build/startup_vpw.txt
 
+
+# MISMATCH BENCH CHECKS
+# The lead-in against the flush frame with mismatch off, ten offsets within 0.01 mV at each corner, and
+# the same mismatch samples with the level shifters and with the line sources, each offset within
+# 0.01 mV, the rejection within 0.3 dB and the draws of the channel's devices equal. Outside CI.
+LEAD_CORNERS := tt slow fast
+LEAD_RUN := build/review/lead/spec
+BOTH_RUN := build/review/both/spec
+SAMPLES := 1 2
+
+lead-check: layout
+	signoff sim review/mismatch.toml offset_frames offset_channel --corner $(subst $(eval) ,$(comma),$(LEAD_CORNERS)) \
+	  -j 2 --out build/review/lead
+	status=0; for corner in $(LEAD_CORNERS); do echo "corner $$corner"; \
+	  $(PYTHON) scripts/compare_runs.py $(LEAD_RUN)/offset_frames/$$corner $(LEAD_RUN)/offset_channel/$$corner \
+	  --figure 'offset_p?_mv' --tolerance 0.01 || status=1; done; exit $$status
+
+both-ways: layout
+	signoff sim review/mismatch.toml draws offset_channel offset_sources ripple_channel ripple_sources --corner tt \
+	  --samples 2 -j 2 --out build/review/both
+	status=0; for sample in $(SAMPLES); do echo "sample $$sample"; \
+	  grep -qx "draws_unpaired = 0" $(BOTH_RUN)/draws/tt_sample_$$sample/command.log \
+	  && grep -qx "draws_differing = 0" $(BOTH_RUN)/draws/tt_sample_$$sample/command.log \
+	  && echo "draws of the channel's devices equal" || { echo "draws differ"; status=1; }; \
+	  $(PYTHON) scripts/compare_runs.py $(BOTH_RUN)/offset_channel/tt_sample_$$sample \
+	  $(BOTH_RUN)/offset_sources/tt_sample_$$sample --figure 'offset_p?_mv' --tolerance 0.01 || status=1; \
+	  $(PYTHON) scripts/compare_runs.py $(BOTH_RUN)/ripple_channel/tt_sample_$$sample \
+	  $(BOTH_RUN)/ripple_sources/tt_sample_$$sample --figure rejection_db --tolerance 0.3 || status=1; done; exit $$status
 
 # CROSSINGS
 # Each block's shortest bench once at each crossing of the ranges, outside CI, one run at a time.

@@ -25,7 +25,7 @@ READOUT_STOP = "54u"      # the flush frame and the 10x frame
 RAMP_CURRENT = "16n"      # about 0.32 V of node swing over the 8.2 us window, 1x full scale
 RAMP_SETTLE = 1e-6        # the column still moves from the release before this
 RAMP_MARGIN = 0.2e-6      # kept clear of the next reset
-OFFSET_FRAME = 250        # cycles, as scripts/sequence.py writes controls_frames.inc
+OFFSET_SCENARIO = "lead"  # as scripts/sequence.py writes controls_lead.inc
 BLOCK_CELLS = ("core", "amplifier", "level_shifter")
 
 
@@ -154,9 +154,10 @@ def block_runs(folder, cells, header, temp):
     run = folder / "offset"
     simulate(run, "offset", deck("offset.sp", cells, header))
     offset = figures(measure.post_offset, run)
-    integration = ductreadout.window(OFFSET_FRAME)
-    drift_mv = found["follower_gain"] * found["dark_drift_mv_s"] * integration
-    found["offset_column_mv"] = [offset[f"offset_p{k}_mv"] * 10 / found["gain_10x"] - drift_mv for k in range(10)]
+    integration = sequence.windows(sequence.SCENARIOS[OFFSET_SCENARIO]())
+    drift_mv_s = found["follower_gain"] * found["dark_drift_mv_s"]
+    found["offset_column_mv"] = [offset[f"offset_p{k}_mv"] * 10 / found["gain_10x"] - drift_mv_s * integration[k]
+                                 for k in range(10)]
 
     run = folder / "noise"
     simulate(run, "noise", deck("noise.sp", cells, header))

@@ -1,10 +1,10 @@
-ductreadout zero-light offset of each pixel against the reference
+ductreadout zero-light offset of each pixel against the reference, after the lead-in
 .include ../spice/core.sp
 .include ../spice/ductreadout.sp
 .include photodiode.sp
 .include channel.inc
 .include pixel_start.inc
-.include controls_frames.inc
+.include controls_lead.inc
 
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iphref=0
 

@@ -311,7 +311,7 @@ def post_settle(folder):
     print(f"settle_ns = {settle * 1e9:.1f}")
 
 
-def post_offset(folder, scenario="frames"):
+def post_offset(folder, scenario="lead"):
     data = table(folder / "offset.txt", ["time", "out", "vcm"])
     slots = sequence.times(sequence.SCENARIOS[scenario]())[-10:]
     offsets = {}
@@ -351,6 +351,7 @@ def post_startup(folder, cases=SUPPLY_ORDERS):
 POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_amplifier_gain,
          "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
          "settle": post_settle, "offset": post_offset,
+         "offset_frames": lambda folder: post_offset(folder, "frames"),
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
          "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}
 

@@ -11,7 +11,14 @@ CLAMP, RESET_ON, SAMPLE, RESET_OFF, AUTOZERO_ON = 3, 4, 20, 21, 22
 REFERENCE_LEAD = 7
 LEAD_IN = 10
 PRIME = 5
+# A lead-in slot selects its pixel, deselects the pixel before one cycle later and releases its own
+# pixel in the last cycle. The column settles for about 0.4 us after a handover, and a release 0.1 us
+# after it captured the unsettled column and moved the read by up to 0.05 mV.
+LEAD_SLOT = 6
 CONTROLS = [f"rst{k}" for k in range(10)] + [f"sel{k}" for k in range(10)] + ["rstref", "selref", "az", "gain"]
+COMPLEMENTS = ["az", "gain"]      # controls whose shifter drives the channel from outb as well
+LINE_LOADS = {"rst": "reset", "sel": "select", "az": "az", "gain": "az"}    # measured shifter output of each line
+EDGE_SHARES = (0, 10, 25, 50, 75, 90, 100)    # percent of the swing at which a shifter edge is given
 
 
 def frame_states(frame_cycles, pixels, gain, previous_pixel):
@@ -70,6 +77,46 @@ def run(frames, frame_cycles=250, pixels=range(10), lead_in=LEAD_IN, primed=()):
     return states
 
 
+def lead_run(frame_cycles=250, pixels=range(10), gain=1):
+    """Short slots in place of a flush frame, then one read frame.
+
+    Every pixel is held in reset from enable on and released in its own lead-in slot while it alone is
+    selected, and it is deselected make before break, so that its read pairs its select step and holds
+    its own release step, as after a flush frame. The last pixel hands the column over to the first.
+    """
+    pixels = list(pixels)
+    length = LEAD_SLOT * len(pixels)
+    states = []
+    for cycle in range(length):
+        slot, step = divmod(cycle, LEAD_SLOT)
+        pixel = pixels[slot]
+        state = dict.fromkeys(CONTROLS, 0)
+        state.update(selref=1, az=1, gain=gain, sample=0, pixel=pixel)
+        state[f"sel{pixel}"] = 1
+        if slot and step < 1:
+            state[f"sel{pixels[slot - 1]}"] = 1
+        for later in pixels[slot + 1:]:
+            state[f"rst{later}"] = 1
+        state[f"rst{pixel}"] = int(step < LEAD_SLOT - 1)
+        state["rstref"] = int(cycle < length + CLAMP - REFERENCE_LEAD)
+        states.append(state)
+    return states + frame_states(frame_cycles, pixels, gain, pixels[-1])
+
+
+def windows(states):
+    """Integration time of each pixel's last read: from its release before the clamp to the clamp, in seconds."""
+    found = {}
+    last = {slot["pixel"]: slot for slot in times(states)}
+    for slot in last.values():
+        clamp = round((slot["clamp"] - 2e-9) / (CLOCK_NS * 1e-9))
+        name = f"rst{slot['pixel']}"
+        releases = [cycle for cycle in range(1, clamp) if states[cycle - 1][name] and not states[cycle][name]]
+        if not releases:
+            raise ValueError(f"pixel {slot['pixel']} is never released before its clamp at cycle {clamp}")
+        found[slot["pixel"]] = (clamp - releases[-1]) * CLOCK_NS * 1e-9
+    return found
+
+
 def samples(states):
     """Cycle and pixel of each sample pulse."""
     return [(cycle, state["pixel"]) for cycle, state in enumerate(states) if state["sample"]]
@@ -84,6 +131,30 @@ def pwl(states, name, vddd="vddd", delay_ns=2.0, edge_ns=2.0, start_ns=0.0):
             points += [(time, states[cycle - 1][name]), (time + edge_ns, states[cycle][name])]
     text = " ".join(f"{time:g}n {{{level}*{vddd}}}" for time, level in points)
     return f"vcontrol_{name} control_{name} 0 pwl({text})"
+
+
+def load(name, complement=False):
+    """The measured shifter output whose edges a line takes."""
+    kind = LINE_LOADS[name.rstrip("0123456789").removesuffix("ref")]
+    return kind + "b" * complement
+
+
+def line(states, name, complement=False):
+    """A 0 to 1 shape of one level shifter output, with each edge placed by the measured shifter's parameters.
+
+    A parameter such as reset_fall_90 is the time from the clock edge to the falling reset line's crossing
+    of 90% of its swing, and is defined by the include that the level shifter's measurement writes.
+    """
+    output = load(name, complement)
+    levels = [1 - state[name] if complement else state[name] for state in states]
+    points = [f"0 {levels[0]}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            edge, shares = ("rise", EDGE_SHARES) if levels[cycle] else ("fall", EDGE_SHARES[::-1])
+            clock = cycle * CLOCK_NS * 1e-9
+            points += [f"{{{clock:.6g}+{output}_{edge}_{share}}} {share / 100:g}" for share in shares]
+    label = name + "b" * complement
+    return f"vline_{label} line_{label} 0 pwl({' '.join(points)})"
 
 
 def held(lead_in, hold, holder=9):
@@ -108,6 +179,8 @@ def held(lead_in, hold, holder=9):
 SCENARIOS = {
     # flush frame, then one read frame
     "frames": lambda: run([1, 1], frame_cycles=250),
+    # ten lead-in slots, then one read frame
+    "lead": lambda: lead_run(frame_cycles=250),
     # flush frame, then one read frame, both of 1000 cycles
     "long": lambda: run([1, 1], frame_cycles=1000),
     # pixel 0 alone, read at 10x and then at 1x
@@ -137,14 +210,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("scenario", choices=sorted(SCENARIOS))
     parser.add_argument("--out", required=True)
+    parser.add_argument("--lines", action="store_true", help="shifter output shapes in place of the control inputs")
     args = parser.parse_args()
     states = SCENARIOS[args.scenario]()
     slots = times(states)
-    lines = [f"* generated by scripts/sequence.py {args.scenario}; do not edit",
+    lines = [f"* generated by scripts/sequence.py {args.scenario}{' --lines' * args.lines}; do not edit",
              f".param t_end={len(states) * CLOCK_NS * 1e-9:.6g}"]
     for name in ("select", "clamp", "reset", "sample"):
         lines += [f".param t_{name}={slots[-1][name]:.6g}"] if slots else []
-    lines += [pwl(states, name) for name in CONTROLS]
+    if args.lines:
+        lines += [line(states, name) for name in CONTROLS] + [line(states, name, True) for name in COMPLEMENTS]
+    else:
+        lines += [pwl(states, name) for name in CONTROLS]
     Path(args.out).write_text("\n".join(lines) + "\n")
 
 

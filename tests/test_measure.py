@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
+import sequence  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -313,3 +314,37 @@ def test_shifter_startup_fails_on_missing_or_garbled_files(tmp_path, monkeypatch
     path = tmp_path / "startup_low_analog_first.txt"
     path.write_text(path.read_text().replace("3.300000e+00", "nan", 1))
     assert measure.main(["measure.py", "level_shifter_startup"]) == 1
+
+
+# OFFSET
+
+def offset_record(path, scenario, offsets_mv, end=None):
+    """vcm less out at each read's sample is ten times the pixel's offset, and something else between."""
+    slots = sequence.times(sequence.SCENARIOS[scenario]())[-10:]
+    time = np.arange(0, end or slots[-1]["sample"] + 1e-6, 10e-9)
+    out = np.full_like(time, 1.4)
+    for slot in slots:
+        inside = np.abs(time - slot["sample"]) < 200e-9
+        out[inside] = 1.5 - 10 * offsets_mv[slot["pixel"]] * 1e-3
+    rows = ["time out vcm"] + [f"{t:.9e} {v:.9e} 1.5" for t, v in zip(time, out)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("post, scenario", [("offset", "lead"), ("offset_frames", "frames")])
+def test_offset_post_reads_each_pixel_at_its_own_sample(post, scenario, tmp_path, capsys):
+    offsets = [0.3 + 0.01 * k for k in range(10)]
+    offsets[4] = -0.2
+    offset_record(tmp_path / "offset.txt", scenario, offsets)
+    measure.POSTS[post](tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["offset_p4_mv"]) == pytest.approx(-0.2, abs=1e-4)
+    assert float(printed["offset_p9_mv"]) == pytest.approx(0.39, abs=1e-4)
+    assert float(printed["offset_p0_less_rest_mv"]) == pytest.approx(0.3 - (sum(offsets) - 0.3) / 9, abs=1e-4)
+
+
+def test_offset_post_fails_on_a_short_or_missing_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.post_offset(tmp_path)
+    offset_record(tmp_path / "offset.txt", "lead", [0.3] * 10, end=20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.post_offset(tmp_path)

@@ -1,0 +1,52 @@
+ductreadout supply rejection at 1 MHz, lines from sources
+.include ../spice/core.sp
+.include ../spice/ductreadout.sp
+.include photodiode.sp
+.include channel_sources.inc
+.include pixel_start.inc
+.include lines_slot.inc
+
+* half of 10x full scale over the 1.3 us window
+.param iph0=16n
+.param iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0 iph8=0 iph9=0 iphref=0
+
+* ripple phase is taken against the clamp
+.param ripple=0 phase=0
+vsupply vdda 0 sin({vdd} {ripple} 1meg 0 0 {phase - 360 * 1e6 * t_clamp})
+
+.csparam t_clamp={t_clamp}
+.csparam t_sample={t_sample}
+.csparam t_end={t_end}
+
+.control
+set num_threads=1
+save out vcm colsig colref
+
+* QUIET RUN
+tran 10n $&t_end
+let before = t_clamp + 50n
+meas tran out_clamp find v(out) at=$&before
+meas tran out_sample find v(out) at=$&t_sample
+meas tran vcm_sample find v(vcm) at=$&t_sample
+meas tran column_clamp find v(colsig) at=$&before
+meas tran column_sample find v(colsig) at=$&t_sample
+meas tran reference_clamp find v(colref) at=$&before
+meas tran reference_sample find v(colref) at=$&t_sample
+let signal_gain = -(out_sample - out_clamp) / ((column_sample - column_clamp) - (reference_sample - reference_clamp))
+let quiet = vcm_sample - out_sample
+echo "signal_gain $&signal_gain" > ripple.txt
+set quiet = $&quiet
+
+* FOUR PHASES
+foreach angle 0 90 180 270
+  alterparam ripple=0.02
+  alterparam phase=$angle
+  reset
+  tran 10n $&t_end
+  meas tran rippled_out find v(out) at=$&t_sample
+  meas tran rippled_vcm find v(vcm) at=$&t_sample
+  let error = rippled_vcm - rippled_out - $quiet
+  echo "error_$angle $&error" >> ripple.txt
+end
+.endc
+.end

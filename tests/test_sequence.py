@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import sequence  # noqa: E402
+
+LEAD = sequence.LEAD_SLOT * 10
+
+
+# LEAD-IN
+
+def test_lead_in_releases_each_pixel_while_it_alone_is_selected():
+    states = sequence.SCENARIOS["lead"]()
+    for pixel in range(10):
+        releases = [cycle for cycle in range(1, LEAD) if states[cycle - 1][f"rst{pixel}"] and not states[cycle][f"rst{pixel}"]]
+        assert releases == [sequence.LEAD_SLOT * (pixel + 1) - 1]
+        selected = [k for k in range(10) if states[releases[0]][f"sel{k}"]]
+        assert selected == [pixel]
+
+
+def test_lead_in_hands_over_make_before_break_from_pixel_9_to_0():
+    states = sequence.SCENARIOS["lead"]()
+    for cycle, state in enumerate(states):
+        assert any(state[f"sel{k}"] for k in range(10)), f"the column floats at cycle {cycle}"
+    assert states[LEAD]["sel0"] and states[LEAD]["sel9"]
+    assert states[LEAD + 1]["sel0"] and not states[LEAD + 1]["sel9"]
+    slot = sequence.LEAD_SLOT
+    assert states[slot]["sel0"] and states[slot]["sel1"] and states[slot + 1]["sel1"] and not states[slot + 1]["sel0"]
+
+
+def test_lead_in_read_frame_matches_the_flush_frames_read_frame():
+    lead, frames = sequence.SCENARIOS["lead"](), sequence.SCENARIOS["frames"]()
+    assert len(lead) == LEAD + 250
+    assert lead[LEAD + 1:] == frames[len(frames) - 250 + 1:]
+    reference = [cycle for cycle in range(1, LEAD + 1) if lead[cycle - 1]["rstref"] and not lead[cycle]["rstref"]]
+    assert reference == [LEAD + sequence.CLAMP - sequence.REFERENCE_LEAD]
+
+
+def test_read_windows_of_the_lead_in_and_of_the_flush_frame():
+    lead = sequence.windows(sequence.SCENARIOS["lead"]())
+    assert lead[0] == pytest.approx(5.8e-6) and lead[9] == pytest.approx(22.9e-6)
+    assert lead[5] - lead[4] == pytest.approx(1.9e-6)
+    assert list(sequence.windows(sequence.SCENARIOS["frames"]()).values()) == pytest.approx([23.2e-6] * 10)
+
+
+def test_a_read_without_a_release_fails():
+    states = sequence.SCENARIOS["lead"]()
+    for state in states:
+        state["rst3"] = 0
+    with pytest.raises(ValueError, match="pixel 3"):
+        sequence.windows(states)
+
+
+# LINE SOURCES
+
+def test_line_places_each_edge_by_its_own_parameters():
+    states = [dict(rst4=0), dict(rst4=1), dict(rst4=1), dict(rst4=0)]
+    text = sequence.line(states, "rst4")
+    assert text.startswith("vline_rst4 line_rst4 0 pwl(0 0 {1e-07+reset_rise_0} 0 {1e-07+reset_rise_10} 0.1 ")
+    assert "{3e-07+reset_fall_100} 1 {3e-07+reset_fall_90} 0.9" in text and text.endswith("{3e-07+reset_fall_0} 0)")
+    assert "fall" not in text.split("3e-07")[0]
+
+
+def test_each_line_takes_the_shifter_output_measured_with_its_load():
+    assert [sequence.load(name) for name in ("rst0", "rstref", "sel9", "selref", "az", "gain")] == \
+        ["reset", "reset", "select", "select", "az", "az"]
+    assert sequence.load("gain", complement=True) == "azb"
+    with pytest.raises(KeyError):
+        sequence.load("sample")
+
+
+def test_complement_line_is_inverted_with_the_azb_parameters():
+    states = [dict(gain=1), dict(gain=0)]
+    text = sequence.line(states, "gain", complement=True)
+    assert text.startswith("vline_gainb line_gainb 0 pwl(0 0 {1e-07+azb_rise_0} 0 ")
+    assert "az_" not in text
