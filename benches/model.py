@@ -26,7 +26,7 @@ READOUT_STOP = "54u"      # the flush frame and the 10x frame
 RAMP_CURRENT = "16n"      # about 0.32 V of node swing over the 8.2 us window, 1x full scale
 RAMP_SETTLE = 1e-6        # the column still moves from the release before this
 RAMP_MARGIN = 0.2e-6      # kept clear of the next reset
-OFFSET_FRAME = 250        # cycles, as scripts/sequence.py writes controls_frames.inc
+OFFSET_SCENARIO = "lead"  # as scripts/sequence.py writes controls_lead.inc
 BLOCK_CELLS = ("core", "amplifier", "level_shifter", "supply_detector")
 WORKERS = 2               # the readout beside the block runs
 
@@ -181,9 +181,10 @@ def block_runs(runs):
     found.update(runs["ramp"])
     found["dark_drift_mv_s"] = runs["dark"]
     found["dark_drift_85c_mv_s"] = runs["dark85"]
-    integration = ductreadout.window(OFFSET_FRAME)
-    drift_mv = found["follower_gain"] * found["dark_drift_mv_s"] * integration
-    found["offset_column_mv"] = [offset * 10 / found["gain_10x"] - drift_mv for offset in runs["offset"]]
+    integration = sequence.windows(sequence.SCENARIOS[OFFSET_SCENARIO]())
+    drift_mv_s = found["follower_gain"] * found["dark_drift_mv_s"]
+    found["offset_column_mv"] = [offset * 10 / found["gain_10x"] - drift_mv_s * integration[k]
+                                 for k, offset in enumerate(runs["offset"])]
     found.update(runs["noise"])
     found["ripple_gain_10x"] = runs["ripple"]
     return found

@@ -417,9 +417,9 @@ def block_results(**changes):
 
 def test_block_runs_refers_offsets_to_the_column_less_dark_drift():
     found = bench.block_runs(block_results())
-    drift_mv = 0.98 * 1.0 * bench.ductreadout.window(bench.OFFSET_FRAME)
-    assert found["offset_column_mv"][0] == pytest.approx(-drift_mv, rel=1e-9)
-    assert found["offset_column_mv"][9] == pytest.approx(0.9 * 10 / 9.9 - drift_mv, rel=1e-9)
+    windows = bench.sequence.windows(bench.sequence.SCENARIOS[bench.OFFSET_SCENARIO]())
+    assert found["offset_column_mv"][0] == pytest.approx(-0.98 * 1.0 * windows[0], rel=1e-9)
+    assert found["offset_column_mv"][9] == pytest.approx(0.9 * 10 / 9.9 - 0.98 * 1.0 * windows[9], rel=1e-9)
     assert found["dark_drift_mv_s"] == 1.0 and found["dark_drift_85c_mv_s"] == 1.8
     assert found["ripple_gain_10x"] == 2e-4 and found["reset_ktc_uv"] == 100.0
 

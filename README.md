@@ -139,7 +139,8 @@ The pending list now also holds the rows of the shared pixel, which is not built
 | pixel | spice/pixel.sp | pix rst sel col vrst vpw vss |
 | column_bias | spice/column_bias.sp | ibias colsig colref vbp vbpc vdda vss |
 | amplifier | spice/amplifier.sp | colsig colref out vcm az azb gain gainb vbp vbpc vdda vss |
-| level_shifter | spice/level_shifter.sp | in out outb vddd vdda vss |
+| level_shifter | spice/level_shifter.sp | in out outb vddd_off vddd vdda vss |
+| supply_detector | spice/supply_detector.sp | vddd vddd_off vdda vss |
 | core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
 | ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss |
 | sequencer | rtl/sequencer.sv | clk rst_n enable gain10 frame_cycles[31:0], sel[9:0] rst_pix[9:0] sel_ref rst_ref az gain sample pixel[3:0] valid |
