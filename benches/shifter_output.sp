@@ -1,5 +1,6 @@
 Level shifter output as the channel's lines see it: edges, delays and output resistance
 .include ../spice/level_shifter.sp
+.include ../spice/supply_detector.sp
 
 * SUPPLIES
 vsupply vdda 0 {vdd}
@@ -9,16 +10,21 @@ vwell vpw 0 1.2
 vcommon common 0 1.5
 
 * CONTROLS
-* Clock edges at 200 and 600 ns, each input switching 2 ns later with a 2 ns edge, as the sequence's sources do
-vcontrol control 0 pwl(0 0 202n 0 204n {vddd} 602n {vddd} 604n 0)
-xbuffer_reset in_reset control vddd 0 sg13g2_buf_1
-xbuffer_select in_select control vddd 0 sg13g2_buf_1
-xbuffer_autozero in_autozero control vddd 0 sg13g2_buf_1
+* Clock edges at 200 and 600 ns. Each input is driven as in the channel's benches, by a source with
+* the kit buffer's edge and delay through its output resistance.
+vcontrol control 0 pwl(0 0 203.165n 0 203.345n {vddd} 603.175n {vddd} 603.325n 0)
+rdriver_reset control in_reset 1.3k
+rdriver_select control in_select 1.3k
+rdriver_autozero control in_autozero 1.3k
+
+* HOLD LINE
+xdetector vddd vddd_off vdda 0 supply_detector
+xline_off vddd_off 0 cparasitic c=60f
 
 * SHIFTERS
-xreset in_reset reset reset_open vddd vdda 0 level_shifter
-xselect in_select select select_open vddd vdda 0 level_shifter
-xautozero in_autozero az azb vddd vdda 0 level_shifter
+xreset in_reset reset reset_open vddd_off vddd vdda 0 level_shifter
+xselect in_select select select_open vddd_off vddd vdda 0 level_shifter
+xautozero in_autozero az azb vddd_off vddd vdda 0 level_shifter
 
 * LOAD CURRENTS
 * Each load hangs behind a 0 V source, so that the line sources can be given the voltage behind their
