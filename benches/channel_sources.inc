@@ -30,9 +30,16 @@ bdrive_sel8 0 sel_high8 i = (v(vdda) * v(line_sel8) - v(sel_high8)) / ({select_r
 bdrive_sel9 0 sel_high9 i = (v(vdda) * v(line_sel9) - v(sel_high9)) / ({select_r_low} + ({select_r_high} - {select_r_low}) * v(line_sel9))
 bdrive_rstref 0 rstref_high i = (v(vdda) * v(line_rstref) - v(rstref_high)) / ({reset_r_low} + ({reset_r_high} - {reset_r_low}) * v(line_rstref))
 bdrive_selref 0 selref_high i = (v(vdda) * v(line_selref) - v(selref_high)) / ({select_r_low} + ({select_r_high} - {select_r_low}) * v(line_selref))
-bdrive_az 0 az_high i = (v(vdda) * v(line_az) - v(az_high)) / ({az_r_low} + ({az_r_high} - {az_r_low}) * v(line_az))
 bdrive_gain 0 gain_high i = (v(vdda) * v(line_gain) - v(gain_high)) / ({az_r_low} + ({az_r_high} - {az_r_low}) * v(line_gain))
-bdrive_azb 0 az_low i = (v(vdda) * v(line_azb) - v(az_low)) / ({azb_r_low} + ({azb_r_high} - {azb_r_low}) * v(line_azb))
 bdrive_gainb 0 gain_low i = (v(vdda) * v(line_gainb) - v(gain_low)) / ({azb_r_low} + ({azb_r_high} - {azb_r_low}) * v(line_gainb))
+
+* AUTOZERO PAIR
+* az and azb come from a drawn level shifter with its detector, as in the channel. Sources in their place
+* left every offset about 0.02 mV high, an error in the autozero switches' charge injection.
+xdetector vddd vddd_off vdda 0 supply_detector
+xwire_vddd_off vddd_off 0 cparasitic c=60f
+xshift_az az az_high az_low vddd_off vddd vdda 0 level_shifter
+rdriver_az control_az az 1.3k
+vdigital vddd 0 {vddd}
 
 .include fixture.inc

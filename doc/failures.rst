@@ -282,11 +282,30 @@ Level shifter current before VDDD
 ---------------------------------
 
 With VDDA up and VDDD still off, the input inverter is unpowered, both latch pull-downs are off
-and q floats near mid-rail, so the outb inverter conducts. Two shifters draw 0.20 mA at slow,
+and q floats near mid-rail, so the outb inverter conducts. Two shifters drew 0.20 mA at slow,
 0.40 mA at tt and 0.51 mA at fast from VDDA, on the schematic as well as on the extracted cell,
-until VDDD ramps. This is not fixed, since a latch that powers up in a known state needs new
-sizes. The datasheet states the current and asks for VDDD no later than VDDA (design review, L1).
+until VDDD ramped. A weak pull-down on q alone does not cure it, because when VDDD falls with the
+input high the latch's pull-up holds q with about 29 uA at slow and -40 C.
 
+The shifter now has a hold NMOS from q to VSS whose gate is the line vddd_off, driven by one
+supply detector for the bank. The detector's sense NMOS (gate on VDDD) fights a 0.3/16 um PMOS
+pull-up, and two inverters on VDDA drive the 24 hold gates and 60 fF of route. With VDDD below
+0.55 to 0.75 V the hold device sinks about 200 uA against the pull-up's 29 uA, so out is low and
+outb high in either supply order and when VDDD falls alone. The bank then draws under 0.01 uA
+from VDDA, and in operation the detector adds 0.52 to 0.72 uA (1.14 uA at -40 C and 3.6 V)
+against the 5 uA allowed (``signoff run signoff/level_shifter.toml``, extracted cells).
+
+Three slips were met on the way. A PMOS shorter than the tallest in its well had its source strip
+stop below the well tie, and LVS left two PMOS sources off vdda in both cells. The strips now run to
+the tie. The vddd_off port track joined a single via and broke the Metal2 minimum area (M2.d), so
+port tracks now run to the cell's edge. The first known-state measurement refused every run,
+because its tolerance was a tenth of the smallest VDDA in the record, which is 0 V before the
+ramp. It now takes VDDA inside the window that it judges.
+
+The output stage was sized for 0.5 pF and had four fingers a device, so Magic extracted 21
+devices a shifter. It is now sized for the 70 fF of the amplifier's lines, with every device one
+finger, and one shifter extracts to its 11 schematic devices (the detector to 6). The 24 shifters
+and the detector hold 270 devices where the shifters held 504.
 
 Crossings' gain bench past its time-out with the drawn amplifier
 ----------------------------------------------------------------

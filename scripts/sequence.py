@@ -17,6 +17,7 @@ PRIME = 5
 LEAD_SLOT = 6
 CONTROLS = [f"rst{k}" for k in range(10)] + [f"sel{k}" for k in range(10)] + ["rstref", "selref", "az", "gain"]
 COMPLEMENTS = ["az", "gain"]      # controls whose shifter drives the channel from outb as well
+DRAWN = ("az",)       # lines that the sources decks take from a drawn level shifter
 LINE_LOADS = {"rst": "reset", "sel": "select", "az": "az", "gain": "az"}    # measured shifter output of each line
 EDGE_SHARES = (0, 10, 25, 50, 75, 90, 100)    # percent of the swing at which a shifter edge is given
 
@@ -226,7 +227,8 @@ def main():
     for name in ("select", "clamp", "reset", "sample"):
         lines += [f".param t_{name}={slots[-1][name]:.6g}"] if slots else []
     if args.lines:
-        lines += [line(states, name) for name in CONTROLS] + [line(states, name, True) for name in COMPLEMENTS]
+        lines += [pwl(states, name) if name in DRAWN else line(states, name) for name in CONTROLS]
+        lines += [line(states, name, True) for name in COMPLEMENTS if name not in DRAWN]
     else:
         lines += [pwl(states, name) for name in CONTROLS]
     Path(args.out).write_text("\n".join(lines) + "\n")

@@ -102,3 +102,13 @@ def test_complement_line_is_inverted_with_the_azb_parameters():
     text = sequence.line(states, "gain", complement=True)
     assert text.startswith("vline_gainb line_gainb 0 pwl(0 0 {1e-07+azb_rise_0} 0 ")
     assert "az_" not in text
+
+
+def test_lines_take_the_autozero_pair_from_a_drawn_shifter(tmp_path, monkeypatch):
+    out = tmp_path / "lines.inc"
+    monkeypatch.setattr(sys, "argv", ["sequence.py", "slot", "--lines", "--out", str(out)])
+    sequence.main()
+    text = out.read_text()
+    assert "vcontrol_az control_az 0 pwl(" in text
+    assert "vline_az " not in text and "vline_azb " not in text
+    assert "vline_gainb line_gainb 0 pwl(" in text and "vline_rst0 line_rst0 0 pwl(" in text
