@@ -233,11 +233,15 @@ The corners are tt (typical process, 3.3 V, 27 C, VDDD 1.2 V), slow (ss, 3.0 V, 
 1.08 V, worst-case passives) and fast (ff, 3.6 V, 85 C, VDDD 1.32 V, best-case passives). The dark
 drift is taken at 85 C at every corner, with the pixel node and VRST at the top of VRST's range
 (1.56 V). Every limit is the specification's. The source says what was simulated: the core, the
-amplifier and the level shifters extracted from their layouts, with the top-level wiring and
-decoupling as estimates, or the model against those transistors, or the sequencer's RTL and flow.
+amplifier, the level shifters and the supply detector extracted from their layouts, with the
+top-level wiring and decoupling as estimates, or the model against those transistors, or the
+sequencer's RTL and flow. The mismatch samples drive the extracted core and amplifier from
+sources with the extracted shifter's levels, edges and output resistance, and take the autozero
+pair from one extracted shifter. Their first two samples agree with the whole channel within
+0.0073 mV of offset and 0.10 dB of rejection.
 
 .. characteristics begin
-.. Typed out by scripts/characteristics.py from the values of the CI run of commit 4135555 (.ci/run in a clean clone).
+.. Typed out by scripts/characteristics.py from the values of the CI run of commit ed57640 (.ci/run in a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -251,46 +255,46 @@ decoupling as estimates, or the model against those transistors, or the sequence
      - Source
    * - Rejection of 20 mV at 1 MHz on VDDA, 10x
      - at least 34 dB
-     - 54.88
-     - 55.93
-     - 54.23
+     - 54.82
+     - 55.89
+     - 54.33
      - dB
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Rejection, 10 mismatch samples at tt, least
      - at least 34 dB
-     - 54.51 (of 10)
+     - 54.49 (of 10)
      - 
      - 
      - dB
-     - extracted core, amplifier and level shifters
+     - extracted core and amplifier, lines from sources and the autozero pair from an extracted level shifter
    * - Gain, column line to OUT, 10x
      - 9.7 to 10.3 V/V
-     - 10.0157
-     - 10.0390
-     - 9.9876
+     - 10.0162
+     - 10.0393
+     - 9.9861
      - V/V
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Follower gain (reported)
      - reported
-     - 0.9911
+     - 0.9910
      - 0.9912
      - 0.9908
      - V/V
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Read noise at the column line, .noise estimate
      - at most 300 uV
      - 153.2
      - 136.1
      - 169.5
      - uV
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Reset kT/C of one pixel (reported)
      - reported
      - 100.3
      - 88.4
      - 109.5
      - uV
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Dark drift at 85 C
      - at most 2 mV/s
      - 1.826
@@ -309,65 +313,65 @@ decoupling as estimates, or the model against those transistors, or the sequence
      - at most 2000 ns
      - 1599
      - 1543
-     - 1619
+     - 1620
      - ns
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Zero-light offset sigma, untrimmed, worst pixel (30 samples)
      - sigma at most 4 mV
-     - 0.270 (pixel 9)
+     - 0.220 (pixel 9)
      - 
      - 
      - mV
-     - extracted core, amplifier and level shifters
+     - extracted core and amplifier, lines from sources and the autozero pair from an extracted level shifter
    * - Pixel 0 less pixels 1 to 9, 1 nA on the reference
      - -0.5 to 0.5 mV
-     - -0.009
-     - -0.008
+     - -0.010
+     - -0.007
      - -0.009
      - mV
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Spread of the ten systematic offsets at the column line
      - at most 0.05 mV
-     - 0.0005
-     - 0.0007
+     - 0.0022
+     - 0.0010
      - 0.0012
      - mV
-     - model's block runs on the extracted core, amplifier and level shifters
+     - model's block runs on the extracted core, amplifier, level shifters and supply detector
    * - Power, both supplies
      - at most 0.9 mW
      - 0.691
      - 
      - 
      - mW
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Reads within 10% of full scale (of 20)
      - at least 20
      - 20
      - 20
      - 20
      - 
-     - extracted core, amplifier and level shifters, sequencer in Icarus
+     - extracted core, amplifier, level shifters and supply detector, sequencer in Icarus
    * - Phase margin, worst loop
      - at least 60 deg
      - 77.8
      - 80.2
      - 75.1
      - deg
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Start-up after the supplies
      - at most 10 us
      - 0.215
      - 0.400
      - 0.215
      - us
-     - extracted core, amplifier and level shifters
+     - extracted core, amplifier, level shifters and supply detector
    * - Model against transistors, worst of ten 10x reads
      - at most 2 %
-     - 0.531
-     - 0.472
-     - 0.617
+     - 0.537
+     - 0.469
+     - 0.631
      - %
-     - model and extracted core, amplifier and level shifters
+     - model and extracted core, amplifier, level shifters and supply detector
    * - Sequencer testbench failures
      - at most 0
      - 0

@@ -289,11 +289,128 @@ were drawn. L1 was found while the level shifter was drawn.
    * - L1
      - With VDDA up and VDDD still off, the level shifter's input inverter is unpowered, both
        latch pull-downs are off and q floats near mid-rail, so the output inverter conducts. Two
-       shifters draw 0.20 mA (slow) to 0.51 mA (fast) from VDDA, on the schematic and on the
-       extracted cell alike, about 2.4 to 6 mA for the 24 of the channel, until VDDD ramps.
+       shifters drew 0.20 mA (slow) to 0.51 mA (fast) from VDDA, on the schematic and on the
+       extracted cell alike, about 2.4 to 6 mA for the 24 of the channel, until VDDD ramped.
      - minor
-     - Not fixed. The datasheet asks for VDDD no later than VDDA and states the current. A fix
-       needs a latch that powers up in a known state, which changes its sizes.
-     - Open. The channel's start-up bench ramps VDDD 5 us after VDDA in one of its orders and
-       meets the start-up row, and the current is not judged by any row.
+     - A hold NMOS on q in every shifter, switched by one supply detector for the bank (D2 below).
+     - Fixed. See D2.
 
+Review of the drawn channel
+---------------------------
+
+The channel with every analog block drawn was read as at a design review: a clean-clone CI run of
+f18baff (392 CPU minutes, 57 minutes on 8 idle cores), the extracted blocks, and runs that the
+benches do not make. Its findings D1 to D4 came with a plan for cheaper runs, which was reviewed in
+turn (P1 to P8). The level shifter was redrawn first, and a reference run of the channel's
+configuration with it (``signoff run signoff/ductreadout.toml`` at 4e37f5f, SIGNOFF PASS) is what
+every bench change below is compared with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - D1
+     - One CI run took 392 CPU minutes, and over three hours on a 2-core machine against the
+       120 minutes that a CI run gets. The 30 offset samples took 164, the model bench 77, the
+       readout 58. The 24 extracted shifters held 504 of the channel's 790 transistors.
+     - serious
+     - A budget of 180 CPU minutes for the 3T channel, met by the levers of P1 to P5 with no row,
+       corner, sample or figure dropped.
+     - Clean-clone ``.ci/run`` under ``/usr/bin/time`` (README, section Results). The clean-clone run of ed57640 took 260 CPU minutes and 38 minutes
+       of wall time on 8 cores, all five configurations at SIGNOFF PASS. Open: the budget is missed
+       by about 80 minutes, listed as ci_time in signoff/pending.
+   * - D2
+     - With VDDA up and VDDD off the shifter's latch floated, the 24 shifters drew 2.4 to 6 mA and
+       every line sat at an undefined level.
+     - serious
+     - A hold NMOS from q to VSS in each shifter, its gate on the line vddd_off of one supply
+       detector (a drawn cell of its own), which wins against the latch's pull-up by 6.9 times at
+       slow, -40 C and 3.6 V.
+     - Project rows of ``signoff run signoff/level_shifter.toml`` at every corner and at -40 C
+       with 3.6 V, extracted cells: out within 1.7e-7 V of VSS and outb within 8.9e-8 V of VDDA
+       with VDDD held at 0 (VDDA 3.0 and 3.6 V) and after VDDD falls alone with the input high and
+       low, the bank's VDDA current 0.005 uA at most in that state and 0.52 to 1.14 uA in
+       operation against 5 uA. A planted hold device 8 um long fails the falling-VDDD row. The
+       detector's own configuration holds its line and its current. Met.
+   * - D3
+     - The shifter's output stage was sized for 0.5 pF, with four fingers a device, where a line
+       carries 25 to 70 fF.
+     - minor
+     - The output stage is sized for 70 fF with margin, every device one finger.
+     - One shifter extracts to 11 devices, its schematic's count (the detector to 6). Delay into
+       0.3 pF 4.8 to 7.0 ns against 20 ns. The channel's settle and readout rows in the CI run. Met.
+   * - D4
+     - No release verdict stood for the channel with every block drawn.
+     - minor
+     - ``signoff run --release`` on every configuration.
+     - README, section Release. {RELEASE_STATUS}
+   * - P1
+     - An offset frame started from the reset level drops each pixel's own release step and leaves
+       its select step unpaired.
+     - serious
+     - A lead-in of ten 6-cycle slots, each pixel selected, released while selected and deselected
+       make before break. The 3-cycle slots of the plan released an unsettled column (design
+       failures, section Lead-in of the offset bench).
+     - ``make lead-check``: with mismatch off and the shifters in place, the ten offsets agree
+       with the two-frame run within 0.0022 mV (tt), 0.0008 mV (slow) and 0.0030 mV (fast),
+       on the shifter before its redrawing. Met.
+   * - P2
+     - No row saw the known state, and a weak pull-down loses to the latch's pull-up when VDDD falls
+       with the input high.
+     - serious
+     - A detector-switched hold device and project rows (D2).
+     - As D2. Met.
+   * - P3
+     - Tolerances against a run before the change mix design and bench changes, and the samples drew
+       anew because the shifters were instantiated before the core.
+     - serious
+     - The reference run is made after the redrawn shifter. spice/ductreadout.sp instantiates the
+       channel below the shifters (one subcircuit, channel) first, and the mismatch decks
+       instantiate the same subcircuit first.
+     - The draws of all 199 transistors of the channel are equal with and without the shifters in
+       samples 1 and 2 (``make both-ways``, bench draws, on the shifter before its redrawing). The
+       samples of the CI run against the reference run, sample by sample, in the README. Rejection
+       within 0.24 dB in all ten samples. 25 of the 30 offset samples within 0.01 mV at every pixel,
+       five at 0.0109 to 0.0151 mV, every sigma within 0.27%. Open for those five, listed as
+       bench_tolerance in signoff/pending.
+   * - P4
+     - Sources in place of the shifters in the corner runs would leave no short bench holding the
+       redrawn shifter in the analog path.
+     - serious
+     - Sources only in the 30 offset and 10 ripple samples, with the shifter's levels, edges and
+       output resistance (benches/shifter_output.inc, ``make shifter-output``), and the autozero
+       pair from a drawn shifter. Every corner run keeps the 24 extracted shifters.
+     - Samples 1 and 2 both ways at tt: offsets within 0.0073 mV, rejection within 0.10 dB.
+       Sources for the autozero pair too left every offset 0.020 mV high, so that pair stays drawn
+       (design failures, section Line sources for the autozero pair). Met.
+   * - P5
+     - With the levers at their estimates, the total came to 170 to 180 CPU minutes, and the main
+       job to about 18 minutes.
+     - serious
+     - Each lever measured on one bench at one corner. The bench's 24 stdcell buffers became sources
+       with the buffer's edge and delay behind 1.3 kohm (readout 1293 to 1055 CPU seconds, reads
+       within 0.0014% of full scale, gain unchanged). The digital clock failed (design failures,
+       section Sequencer clock as a digital source). The model bench runs its readout beside its
+       block runs.
+     - Clean-clone CI run and ``make readout`` in a fresh clone (README). {READOUT_STATUS}
+   * - P6
+     - The amplifier's control lines carry 45 to 70 fF, not 25.
+     - minor
+     - The shifter is sized for 70 fF (D3), and the bench sources reproduce its edges into those
+       loads.
+     - settling and function rows in the CI run. Met.
+   * - P7
+     - The power budget did not hold the known state.
+     - minor
+     - At most 5 uA more, held by the project rows of D2.
+     - power row at tt, and the operating current rows of D2. Met.
+   * - P8
+     - Power, start-up and the reference-dark offset use stimuli without d_cosim.
+     - minor
+     - They keep the 24 shifters and their PWL stimuli, with no sequencer.
+     - The CI run's time. Met.

@@ -348,3 +348,123 @@ with one finger a device (measured, a fifth of each run of the whole channel) an
 at the clock's falling edge (a quarter of the points, their saving not measured). Neither is
 built, and even both together, estimated at about 1.6 times, fall short of the factor of four that
 the aim needs.
+
+Sequencer clock as a digital source
+-----------------------------------
+
+The analog clock (a PULSE source through an adc_bridge into d_cosim) sets a breakpoint at each of
+its edges, and a quarter of the readout's time points follow its falling edge, where nothing in the
+channel moves. We fed the sequencer from a d_source clock file instead, with its rising edges where
+the analog clock's had reached the sequencer, and every control edge landed at the same time. The
+time points of a 6 us window of the readout fell by about half, but the transient stopped with
+"timestep too small" on the VDDD branch, at 4.15 us with the default d_cosim delay and at the first
+control edge (1.25 us) with a 20 ns delay. Trapezoidal integration stopped at 4.15 us as well. A
+sawtooth analog clock, which keeps only the rising-edge breakpoints, also stopped (at 1.46 us, where
+no control edge falls), while one extracted shifter driven by the same edges simulated cleanly. A
+2 ns limit on the time step runs, but takes 4132 points against 2950. The cause was not found, so
+the clock stays an analog PULSE.
+
+Lead-in of the offset bench
+---------------------------
+
+The offset samples now start from a lead-in in place of the flush frame. The first lead-in had
+3-cycle slots with each pixel released one cycle after the handover, and pixels 1 to 9 read 0.024
+to 0.046 mV low at tt. After a handover the column takes about 0.4 us to settle (13 mV off 45 ns
+after the deselect), and VRST is still disturbed through the pixels held in reset, so the release
+caught an unsettled column. The slots are now six cycles long (select, deselect of the pixel
+before, release in the last cycle), 31 us in all against 51 us for the two frames. Slots of 8
+cycles gave the same residual. With mismatch off and the shifters in place the ten offsets agree
+with the two-frame run within 0.0022 mV at tt, 0.0008 mV at slow and 0.0030 mV at fast. Because
+the integration windows now differ from pixel to pixel, the model subtracts each pixel's own dark
+drift.
+
+Line sources for the autozero pair
+----------------------------------
+
+With every line of the mismatch samples from a source (the extracted shifter's levels, edges and
+output resistance), the ripple samples agreed with the decks with shifters within 0.3 dB, but every
+offset came out about 0.020 mV high, in the samples and with mismatch off. The difference built up in
+the amplifier over the microsecond after the clamp, not at the pixels or the columns. Edges measured
+on the amplifier's az load in place of the reset line's had already halved it from 0.040 mV, and az
+and azb skew, the double filtering of the edge through the source resistance and 5 fF of missing
+output capacitance each moved it by 0.002 mV or less. The autozero pair now comes from one drawn
+level shifter with its detector in both mismatch decks, and the other 22 lines stay sources. The
+first two offset samples then agree with the channel's offset bench within 0.0073 mV
+(+0.0058 to +0.0073 mV in sample 1, -0.0020 to -0.0055 mV in sample 2), and the two ripple samples
+within 0.10 dB (``signoff sim`` at tt with two samples, against the offset runs of the clean-clone
+CI run of 932ea23, which was stopped after its offset samples, and the reference run's ripple
+samples).
+
+Run times of the cheaper benches
+--------------------------------
+
+Each lever was measured on one bench at one corner (tt) before it went in. CPU seconds are user
+plus system time of one ngspice run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Bench
+     - Before
+     - After
+     - Figures
+   * - level shifter redrawn, one finger a device (21 to 11 extracted devices)
+     - first 2 us of the readout
+     - 31.1 s
+     - 24.7 s
+     - measured with the old shifter merged to its schematic devices
+   * - stdcell buffers replaced by sources with the buffer's edge behind 1.3 kohm
+     - readout, whole
+     - 1293 s
+     - 1055 s
+     - every read within 0.0014% of full scale
+   * - the same
+     - gain
+     - 102.4 s
+     - 93.8 s
+     - gain_10x, gain_1x and follower gain equal to the printed digits
+   * - lead-in of ten 6-cycle slots in place of the flush frame
+     - one offset sample (old shifter)
+     - 551 s
+     - 381 s
+     - offsets within 0.0033 mV with mismatch on
+   * - line sources for 22 lines, autozero pair from a drawn shifter
+     - one offset sample
+     - 381 s
+     - 91 s
+     - see the comparison below
+   * - line sources for every line
+     - one ripple sample
+     - 307 s
+     - 54 s
+     - rejection within 0.28 dB (0.10 dB with the autozero pair drawn)
+   * - the model bench's readout beside its block runs
+     - model, one corner
+     - one thread
+     - two threads
+     - wall time only, CPU unchanged
+   * - sequencer clock as a digital source
+     - first 6 us of the readout
+     - 2950 points
+     - stopped at 4.15 us
+     - not kept (section Sequencer clock as a digital source)
+
+The clean-clone CI run of ed57640 took 260 CPU minutes and 38 minutes of wall time, against 392
+and 57 for f18baff. The sums of each bench's run times in that run, with every core busy (so a
+little above their CPU time), are: readout 67 minutes (three corners), model 49 (two threads a
+corner), the 30 offset samples 36, the reference-dark offset 31, start-up 13, the flow 9, the ten
+rejection samples 9, settle 8, ripple 8, the level shifter's known-state rows 7.5, gain 5 and
+power 3. The 180-minute budget needs about 80 minutes more. The readouts with the sequencer (the
+three of the readout bench and the three of the model bench) are now the largest share, and the
+digital clock was the lever aimed at them. The reference-dark offset still runs a whole flush frame
+of 1000 cycles before its read frame.
+
+The cheaper benches were compared with the reference run of 4e37f5f sample by sample. Rejection
+moved by at most 0.14 dB at the corners and 0.24 dB in a sample, gain by 0.003%, power by 0.013%
+and the model's error by 0.004% of full scale. Of the 30 offset samples, 25 stay within 0.01 mV at
+every pixel and five miss by up to 0.0151 mV (samples 1, 9, 19, 20 and 25), and the systematic
+offset of pixel 1 at fast moves by 0.0109 mV. Every sigma moves by 0.27% or less. The same
+offset deck of sample 1, with the unused autozero line sources left in and so with other
+breakpoints, read 0.007 mV lower than without them, so a change of the time steps alone moves an
+offset by most of the 0.01 mV tolerance.

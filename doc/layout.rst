@@ -3,8 +3,8 @@ Layout
 
 Every analog block of the channel is drawn with gdstk, flat in one top cell a block, and written to
 build/gds/ by ``make layout``: the core by layout/core.py, the amplifier by layout/amplifier.py
-(with its OTA from layout/ota.py) and the level shifter by layout/level_shifter.py. Each script
-also writes the picture beside it. The pixel column is drawn by layout/column.py, which the
+(with its OTA from layout/ota.py), the level shifter by layout/level_shifter.py and the supply
+detector by layout/supply_detector.py. Each script also writes the picture beside it. The pixel column is drawn by layout/column.py, which the
 two-pixel test cell shares. The channel's top level (the VRST and VCM decoupling, the output load
 and the wiring between the blocks) is not drawn, and its netlist keeps estimated wire loads.
 
@@ -288,12 +288,19 @@ Level shifter
 
 .. image:: ../layout/level_shifter.png
 
-The level shifter is one cell of 15.49 by 7.24 um (112.15 um2), which the channel holds 24 times.
+The level shifter is one cell of 16.88 by 12.74 um (215.05 um2), which the channel holds 24 times.
+Every device is a single finger, so the extracted cell has exactly the 11 devices of its schematic.
 The input inverter sits in its own NWell on vddd at the left, 1.8 um from the latch's NWell on
-vdda (NW.b1). The latch's NMOS and PMOS stand with their drains in line, and the output inverters
-sit at the right. The set and reset NMOS are drawn as four fingers of 1.5 um, the output PMOS as
-two of 2 um and the output NMOS as two of 0.75 um, so that the cell stays 7.24 um tall. One
-substrate tie runs along the whole bottom, so every N+ area lies within about 2.5 um of it.
+vdda (NW.b1). The 6 um set and reset NMOS stand upright beside the hold NMOS, whose gate is the
+port vddd_off, and the output inverters sit at the right. A PMOS shorter than the tallest in its
+well has its source strip run up to the well tie. One substrate tie runs along the whole bottom.
+
+.. image:: ../layout/supply_detector.png
+
+The supply detector is one cell of 22.46 by 6.39 um (143.52 um2) beside the bank. It holds the
+sense NMOS on vddd, its 16 um long PMOS pull-up and the two inverters that drive vddd_off, drawn
+with the shifter's row drawer. Port tracks run to the cell's left edge, so that none is a Metal2
+island under the minimum area (M2.d).
 
 Checks of the drawn blocks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -301,8 +308,9 @@ Checks of the drawn blocks
 Each block has a configuration of kind analog of its own, in which signoff runs the kit's DRC and
 LVS and simulates the extracted netlist. ``make rules`` measures LU.b, the wide-metal spacings and
 NBL.d on each drawn block with layout/rules.py. The table below comes from the clean-clone CI
-run of commit 4135555: ``signoff run`` of signoff/core.toml, signoff/amplifier.toml and
-signoff/level_shifter.toml, and ``make rules``; all three configurations ended in SIGNOFF PASS.
+run of commit ed57640: ``signoff run`` of signoff/core.toml, signoff/amplifier.toml,
+signoff/level_shifter.toml and signoff/supply_detector.toml, and ``make rules``. All four
+configurations ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +337,12 @@ signoff/level_shifter.toml, and ``make rules``; all three configurations ended i
      - 0 errors
      - match
      - 0 violations
-     - 112.15 um2
-     - startup, input low and high, both supply orders
+     - 215.05 um2
+     - startup, input low and high, both supply orders, and the project's rows of the known state
+   * - supply_detector (signoff/supply_detector.toml)
+     - 0 errors
+     - match
+     - 0 violations
+     - 143.52 um2
+     - the project's rows of its line with VDDD at 0 and at 1.08 V and of its VDDA current
 

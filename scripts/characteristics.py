@@ -12,12 +12,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 BEGIN = ".. characteristics begin"
 END = ".. characteristics end"
-CHANNEL = "extracted core, amplifier and level shifters"
+CHANNEL = "extracted core, amplifier, level shifters and supply detector"
+SAMPLES = "extracted core and amplifier, lines from sources and the autozero pair from an extracted level shifter"
 
 # row, what it is, how the figure is shown, source
 ROWS = [
     ("rejection", "Rejection of 20 mV at 1 MHz on VDDA, 10x", "{:.2f}", CHANNEL),
-    ("rejection_mismatch", "Rejection, 10 mismatch samples at tt, least", "least", CHANNEL),
+    ("rejection_mismatch", "Rejection, 10 mismatch samples at tt, least", "least", SAMPLES),
     ("gain_10x", "Gain, column line to OUT, 10x", "{:.4f}", CHANNEL),
     ("follower_gain", "Follower gain (reported)", "{:.4f}", CHANNEL),
     ("read_noise", "Read noise at the column line, .noise estimate", "{:.1f}", CHANNEL),
@@ -25,7 +26,7 @@ ROWS = [
     ("dark_drift", "Dark drift at 85 C", "{:.3f}", "extracted core"),
     ("dark_drift_stretch", "Dark drift at 85 C, stretch row", "{:.3f}", "extracted core"),
     ("settling", "Settling to 1 mV after select, 5 pF", "{:.0f}", CHANNEL),
-    ("offset_p*", "Zero-light offset sigma, untrimmed, worst pixel (30 samples)", "worst", CHANNEL),
+    ("offset_p*", "Zero-light offset sigma, untrimmed, worst pixel (30 samples)", "worst", SAMPLES),
     ("offset_reference_dark", "Pixel 0 less pixels 1 to 9, 1 nA on the reference", "{:.3f}", CHANNEL),
     ("offset_systematic", "Spread of the ten systematic offsets at the column line", "{:.4f}",
      "model's block runs on the " + CHANNEL),

@@ -3,7 +3,9 @@
 ductreadout is a contact-imaging pixel column and readout channel in IHP SG13G2 for a
 chemiluminescence analyzer. Ten 3T pixels and a shielded reference pixel are read by delta-reset
 sampling through a pseudo-differential capacitive amplifier with a gain of 1 or 10. Level shifters
-raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog supply.
+raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog supply. One supply
+detector holds every shifter's output low while VDDD is off, so the supplies may come up and go
+down in either order.
 
 The pixel's NMOS reset sits with its gate at VSS whenever the pixel integrates, and the pixel node
 never falls below 1.2 V. The off reset transistor therefore sees a gate-source voltage of -1.2 V or
@@ -41,42 +43,44 @@ sees at most 0.38 V of reverse bias and leaks about 0.8 fA at 85 C at the top of
 
 ## Results
 
-Every figure below is from one CI run of `.ci/run` in a clean clone of commit 4135555, with an
-empty HOME: `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml
-and signoff/level_shifter.toml, reports in build/signoff/NAME/report.json. All four ended with
-SIGNOFF PASS, and the whole run took 8056 s (134 minutes) on 8 cores. In the channel's
-configuration every analog block is simulated as extracted from its layout: the core (pixels,
-reference pixel, dummies and column_bias), the amplifier and the 24 level shifters. The top-level
-wiring between the blocks, the VRST and VCM decoupling and the output load keep their estimates.
-That is the source "extracted blocks" below. signoff labels the channel's rows "met on the
-schematic" because its configuration is of kind models; the netlist that it simulates holds the
-extracted cells. The row model holds the model against those transistors. Limits are the
-specification's. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C) and fast (ff,
-3.6 V, 85 C), and the dark rows run at 85 C with the pixel node and VRST at 1.56 V, the top of
-VRST's range.
+Every figure below is from one CI run of `.ci/run` in a clean clone of commit ed57640, with an
+empty HOME: `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml,
+signoff/level_shifter.toml and signoff/supply_detector.toml, reports in
+build/signoff/NAME/report.json. All five ended with SIGNOFF PASS. In the channel's configuration
+every analog block is simulated as extracted from its layout: the core (pixels, reference pixel,
+dummies and column_bias), the amplifier, the 24 level shifters and the supply detector. The
+top-level wiring between the blocks, the VRST and VCM decoupling and the output load keep their
+estimates. That is the source "extracted blocks" below. The mismatch samples (offsets and
+rejection_mismatch) drive the extracted core and amplifier from line sources with the extracted
+shifter's levels, edges and output resistance, and take the autozero pair from one extracted
+shifter ("extracted core and amplifier, line sources"). signoff labels the channel's rows "met on
+the schematic" because its configuration is of kind models; the netlist that it simulates holds
+the extracted cells. Limits are the specification's. The corners are typical (tt, 3.3 V, 27 C),
+slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 85 C), and the dark rows run at 85 C with the pixel
+node and VRST at 1.56 V, the top of VRST's range.
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| rejection (ripple.rejection_db) | at least 34 dB | 54.88 dB | 55.93 dB | 54.23 dB | extracted blocks | met |
-| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 10.016 | 10.039 | 9.988 | extracted blocks | met |
+| rejection (ripple.rejection_db) | at least 34 dB | 54.82 dB | 55.89 dB | 54.33 dB | extracted blocks | met |
+| gain_10x (gain.gain_10x) | 9.7 to 10.3 | 10.016 | 10.039 | 9.986 | extracted blocks | met |
 | read_noise (noise.read_noise_uv) | at most 300 uV | 153.2 uV | 136.1 uV | 169.5 uV | extracted blocks, estimate from .noise, VRST noise at its limit included | met |
 | dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 1.826 | 1.861 | 1.810 | extracted core, in the channel's and the core's configurations | met |
-| settling (settle.settle_ns) | at most 2000 ns | 1599 ns | 1543 ns | 1619 ns | extracted blocks | met |
-| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.270 mV (pixel 9), 30 samples | | | extracted blocks | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1599 ns | 1543 ns | 1620 ns | extracted blocks | met |
+| offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.220 mV (pixel 9), 30 samples | | | extracted core and amplifier, line sources | met |
 | power (power.power_mw) | at most 0.9 mW | 0.691 mW | | | extracted blocks | met |
 | function_typical (readout.pixels_ok) | at least 20 | 20 | | | extracted blocks with the sequencer | met |
 | function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted blocks with the sequencer | met |
 | stability (stability.phase_margin_deg) | at least 60 deg | 77.80 deg | 80.22 deg | 75.08 deg | extracted core and amplifier | met |
 | startup (startup.startup_us) | at most 10 us | 0.215 us | 0.400 us | 0.215 us | extracted blocks | met |
-| model (model.error_fs_pct) | at most 2% | 0.531% | 0.472% | 0.617% | model against the extracted blocks | met |
+| model (model.error_fs_pct) | at most 2% | 0.537% | 0.469% | 0.631% | model against the extracted blocks | met |
 | logic_bench (logic.bench_failures) | 0 | 0 | | | RTL in Icarus, one run | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, one run | met |
 | flow_violations (flow.violations) | 0 | 0 | | | OpenROAD flow of the sequencer, one run | met |
 | flow_setup_slow, flow_setup_fast (flow.setup_slack_slow_ns, flow.setup_slack_fast_ns) | at least 0 ns | 77.04 ns (slow), 78.54 ns (fast) | | | OpenROAD flow, 5% derate | met |
 | flow_hold_slow, flow_hold_fast (flow.hold_slack_slow_ns, flow.hold_slack_fast_ns) | at least 0 ns | 0.277 ns (slow), 0.116 ns (fast) | | | OpenROAD flow, 5% derate | met |
-| rejection_stretch (stretch) | at least 46 dB | 54.88 dB | 55.93 dB | 54.23 dB | extracted blocks | met |
+| rejection_stretch (stretch) | at least 46 dB | 54.82 dB | 55.89 dB | 54.33 dB | extracted blocks | met |
 | dark_drift_stretch (stretch) | at most 0.5 mV/s | 1.826 | 1.861 | 1.810 | extracted core | unmet |
-| follower_gain (reported) | none | 0.9911 | 0.9912 | 0.9908 | extracted blocks | reported |
+| follower_gain (reported) | none | 0.9910 | 0.9912 | 0.9908 | extracted blocks | reported |
 | reset_ktc (reported) | none | 100.3 uV | 88.4 uV | 109.5 uV | extracted blocks | reported |
 | core_area (core.area_um2) | none | 6483.6 um2 | | | drawn core | reported |
 
@@ -84,53 +88,52 @@ The project's own rows in signoff/ductreadout.toml, from the same run:
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| offset_reference_dark (offset_reference_dark.offset_p0_less_rest_mv) | within 0.5 mV of zero | -0.009 mV (tt), -0.008 mV (slow), -0.009 mV (fast) | extracted blocks | met |
-| rejection_mismatch (ripple.rejection_db, 10 mismatch samples at tt) | at least 34 dB in every sample | 54.51 to 55.36 dB | extracted blocks | met |
-| offset_systematic (model.offset_column_spread_mv) | at most 0.05 mV | 0.0005 mV (tt), 0.0007 mV (slow), 0.0012 mV (fast) | model's block runs on the extracted blocks | met |
+| offset_reference_dark (offset_reference_dark.offset_p0_less_rest_mv) | within 0.5 mV of zero | -0.010 mV (tt), -0.008 mV (slow), -0.009 mV (fast) | extracted blocks | met |
+| rejection_mismatch (ripple_mismatch.rejection_db, 10 mismatch samples at tt) | at least 34 dB in every sample | 54.49 to 55.35 dB | extracted core and amplifier, line sources | met |
+| offset_systematic (model.offset_column_spread_mv) | at most 0.05 mV | 0.0022 mV (tt), 0.0010 mV (slow), 0.0012 mV (fast) | model's block runs on the extracted blocks | met |
 
 The drawn blocks' own configurations, from the same run, each with DRC at zero errors, an LVS
-match and its row simulated on the extracted netlist:
+match and its rows simulated on the extracted netlist:
 
 | Configuration | Row | Limit | tt | slow | fast | Verdict |
 |---|---|---|---|---|---|---|
 | signoff/core.toml | dark_drift (dark.drift_mv_s), 85 C | at most 2 mV/s | 1.826 | 1.861 | 1.810 | SIGNOFF PASS, faults 2 of 2 caught |
-| signoff/amplifier.toml | gain_10x, inputs driven through 10 kohm | 9.7 to 10.3 | 10.078 | 10.096 | 10.055 | SIGNOFF PASS |
-| signoff/level_shifter.toml | startup, input low and high, both supply orders | at most 10 us | 0.005 us | 0.005 us | 0.005 us | SIGNOFF PASS |
+| signoff/amplifier.toml | gain_10x, inputs driven through 10 kohm, az and gain from the redrawn level shifter | 9.7 to 10.3 | 10.085 | 10.099 | 10.064 | SIGNOFF PASS |
+| signoff/level_shifter.toml | startup, input low and high, both supply orders | at most 10 us | 0.005 us | 0.005 us | 0.005 us | SIGNOFF PASS, fault 1 of 1 caught |
+| signoff/level_shifter.toml | project rows: out and outb with VDDD held at 0 (VDDA 3.0 and 3.6 V) and after VDDD falls alone, input high and low, also at -40 C and 3.6 V | within 0.1 V of the rail | at most 1.7e-7 V from the rail | | | met |
+| signoff/level_shifter.toml | project rows: VDDA current of the 24 shifters and the detector, held and in operation, also at -40 C and 3.6 V | at most 5 uA | 0.005 uA held, 0.52 to 1.14 uA in operation | | | met |
+| signoff/supply_detector.toml | project rows: vddd_off with VDDD at 0 and at 1.08 V, VDDA current in operation | within 0.1 V of the rail, at most 3 uA | line within 1.6e-7 V of the rail, 0.52 to 1.14 uA | | | SIGNOFF PASS |
 
 In the core's configuration the planted faults are caught: fault_circuit (every reset's bulk on
-vss) fails dark_drift with 6.26 to 7.74 mV/s, and fault_layout (the middle substrate taps left out)
-makes the layout rule script report LU.b. In the channel's configuration fault_logic (the
-reference released at cycle 21 of every slot) fails logic_bench with 134 failures, and
-fault_circuit_model (a 10x feedback capacitor of two units in the drawn amplifier) fails gain_10x
-with 5.04 to 5.06 at the three corners; signoff ran only that row on the planted copy. The sequencer
-synthesises to 866 cells of sg13g2_stdcell (doc/flow.rst).
+vss) fails dark_drift, and fault_layout (the middle substrate taps left out) makes the layout rule
+script report LU.b. In the channel's configuration fault_logic (the reference released at cycle 21
+of every slot) fails logic_bench, and fault_circuit_model (a 10x feedback capacitor of two units
+in the drawn amplifier) fails gain_10x. In the level shifter's configuration fault_weak_hold (the
+hold NMOS drawn 8 um long) fails the falling-VDDD row. The sequencer synthesises to 866 cells of
+sg13g2_stdcell (doc/flow.rst).
 
-The worst read of the readout bench at tt is 0.62% of full scale from its nominal value, against
-the 10% that pixels_ok allows (``make readout`` in a fresh clone of fb6a594). The dark figure is
-the physical leakage into the pixel node from the model's junction, gate and channel currents,
-with the raw node current (drift_raw_mv_s) printed beside it. The kit's hv NMOS models no GIDL.
-The crossings of the ranges are recorded in doc/crossings.rst, with every analog block extracted.
+The level shifter was redrawn with a known state without VDDD (see Interface levels), and a
+reference run of the channel's configuration with it and the earlier benches
+(`signoff run signoff/ductreadout.toml` at 4e37f5f, SIGNOFF PASS) holds every figure that the
+cheaper benches are compared with. Against it the CI run of ed57640 moves rejection by at most
+0.14 dB, gain by 0.003%, power by 0.013%, the model's error by 0.004% of full scale, and leaves
+noise, settling, stability, start-up and dark drift unchanged. Each of the ten rejection samples
+moves by at most 0.24 dB (tolerance 0.3 dB). Of the 30 offset samples, 25 agree within the
+0.01 mV tolerance at every pixel and five differ by 0.0109 to 0.0151 mV at their worst pixel,
+every sigma within 0.27%. The ten systematic offsets agree within 0.01 mV at tt and slow, and
+within 0.0109 mV at fast. The same offset deck with only the order of its sources changed moves
+an offset by 0.007 mV, so the misses are at the simulator's own resolution (design failures,
+section Run times of the cheaper benches). They stand in signoff/pending as bench_tolerance.
 
-The CI run took 134 minutes, where the specification aims at 30. The 30 mismatch samples of the
-offset bench took up to 15 minutes each with every core busy, the readout up to 52 minutes and the
-model bench up to 65 (design failures, section Run times with every block extracted). The miss
-stands in signoff/pending as ci_time. After this run the time-outs of the model, reference-dark
-offset and start-up benches were raised to two and a half times these wall times (170, 70 and 25
-minutes); they guard against a hung run only, and no figure depends on them.
+## CPU time
 
-Every part of the 3T channel is built. `signoff/pending`, which CI prints, holds the stretch row
-dark_drift_stretch (0.5 mV/s, missed at 1.810 to 1.861 mV/s on the extracted core, with its
-reason), the row ci_time, and the rows of the shared four-photodiode pixel, which is not built
-yet. They stand under keys that signoff does not judge.
-
-## Release
-
-`signoff run --release` was last run at commit ab0b704, when only the core was drawn and the
-amplifier and the level shifters were schematics; both configurations of that time,
-signoff/ductreadout.toml and signoff/core.toml, ended with SIGNOFF PASS there. It has not been run
-since the amplifier and the level shifter were drawn, so no release verdict stands for the current
-channel, nor for signoff/amplifier.toml and signoff/level_shifter.toml, which did not exist then.
-The pending list now also holds the rows of the shared pixel, which is not built yet.
+The clean-clone CI run of ed57640 took 15605 s of CPU time (260 CPU minutes, user 15508 s and
+system 97 s, as `/usr/bin/time` prints them for the whole `.ci/run`) and 38 minutes of wall time
+on 8 cores. The run of f18baff took 392 CPU minutes. The budget of 180 CPU minutes is missed, and
+the row ci_time stays in signoff/pending with this figure. The three readouts take about 67 of the
+260 minutes, the model bench about 80 (each of its corners runs a readout as well), the 30 offset
+samples 36 and the reference-dark offset 31 (design failures, section Run times of the cheaper
+benches, gives each lever and what it saved).
 
 ## Blocks
 
@@ -153,8 +156,9 @@ follower and column-source levels against them.
 
 Every analog block is drawn by a gdstk script in layout/, which also makes its picture below: the
 core (ten pixels, the reference pixel, three dummy pixels and column_bias) by layout/core.py, the
-amplifier by layout/amplifier.py with its OTA from layout/ota.py, and the level shifter by
-layout/level_shifter.py. `make layout` writes build/gds/. The channel's top level (VRST and VCM
+amplifier by layout/amplifier.py with its OTA from layout/ota.py, the level shifter by
+layout/level_shifter.py and the supply detector that holds the 24 shifters while VDDD is off by
+layout/supply_detector.py. `make layout` writes build/gds/. The channel's top level (VRST and VCM
 decoupling, output load, wiring between the blocks) is not drawn and keeps estimated wire loads.
 doc/layout.rst gives the floor plans, the reset well's pockets and the extracted couplings of the
 amplifier.
@@ -162,6 +166,7 @@ amplifier.
 ![core layout, made by layout/core.py](layout/core.png)
 ![amplifier layout, made by layout/amplifier.py](layout/amplifier.png)
 ![level shifter layout, made by layout/level_shifter.py](layout/level_shifter.png)
+![supply detector layout, made by layout/supply_detector.py](layout/supply_detector.png)
 
 ## Interface levels
 
@@ -191,14 +196,16 @@ and make and git, and stops if a tool or the kit is missing.
 | Command | What it does |
 |---|---|
 | `make readout` | the whole channel with its sequencer at the typical corner: a flush frame, then ten pixels at 10x and at 1x, each read printed against its nominal value, and build/readout.png |
-| `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on every drawn block, and `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml and signoff/level_shifter.toml |
+| `make test` | unit tests, the pending list, the two-pixel cell, the layout rule script on every drawn block, and `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml, signoff/level_shifter.toml and signoff/supply_detector.toml |
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast corners, outputs in build/flow/ |
-| `make layout` | draws the core, the amplifier and the level shifter into build/gds/ and writes their pictures in layout/ |
+| `make layout` | draws the core, the amplifier, the level shifter and the supply detector into build/gds/ and writes their pictures in layout/ |
 | `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets sit in two pockets of one isolated well on vpw |
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on every drawn block and fails on any violation |
 | `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
+| `make controls`, `make shifter-output` | the PWL control stimuli and the line sources of the mismatch samples from scripts/sequence.py, and the line sources' levels, edges and resistances measured on the extracted level shifter at tt (benches/shifter_output.inc, to be rerun after every change to the shifter) |
+| `make lead-check`, `make both-ways` | outside CI: the offsets of the lead-in against the two-frame run with mismatch off at tt, slow and fast (within 0.01 mV), and two mismatch samples with the 24 shifters and with the line sources (offsets within 0.01 mV, rejection within 0.3 dB, equal draws) |
 | `make crossings` | each block's shortest bench once at the crossings of the ranges, outside CI, printed output in build/crossings/ |
 | `make parameters` | the model bench at tt, slow and fast, and its parameter files in model/parameters/ for the long records |
 | `make injection` | from the model and the committed parameter file of tt, outside CI: the read of a dark pixel that collects 1e-6 and 1e-4 of an overexposed neighbour's 50 nA clamp current through a 1 s frame at 85 C |
