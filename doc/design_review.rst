@@ -348,7 +348,8 @@ every bench change below is compared with.
      - No release verdict stood for the channel with every block drawn.
      - minor
      - ``signoff run --release`` on every configuration.
-     - README, section Release. {RELEASE_STATUS}
+     - README, section Release. ``signoff run --release`` in the clean clone of ed57640 ended
+       with SIGNOFF PASS on all five configurations. Met.
    * - P1
      - An offset frame started from the reset level drops each pixel's own release step and leaves
        its select step unpaired.
@@ -397,7 +398,9 @@ every bench change below is compared with.
        within 0.0014% of full scale, gain unchanged). The digital clock failed (design failures,
        section Sequencer clock as a digital source). The model bench runs its readout beside its
        block runs.
-     - Clean-clone CI run and ``make readout`` in a fresh clone (README). {READOUT_STATUS}
+     - Clean-clone CI run and ``make readout`` in a fresh clone (README). The CI run took
+       260 CPU minutes, and ``make readout`` 1323 s in a fresh clone of ed57640 against 12 minutes.
+       Open, listed as ci_time and readout_time in signoff/pending.
    * - P6
      - The amplifier's control lines carry 45 to 70 fF, not 25.
      - minor

@@ -51,7 +51,7 @@ follower_step_v            pixel step of that measurement                  gain 
 node_cap_f                 charge over node swing at the start of a ramp   gain bench with 16 nA on pixel 0
 node_cap_slope_f_v         change of node capacitance with swing           gain bench with 16 nA on pixel 0
 follower_curvature         relative change of follower gain with swing     gain bench with 16 nA on pixel 0
-offset_column_mv           zero-light read of each pixel over gain_10x     offset bench, 250-cycle frame
+offset_column_mv           zero-light read of each pixel over gain_10x     offset deck with shifters, lead-in
 read_noise_uv              column-referred read noise                      noise bench (estimate from .noise)
 reset_ktc_uv               one reset's kT/C at the node                    noise bench
 dark_drift_mv_s            worst node drift at the corner's temperature    dark bench at the corner's temperature
@@ -60,8 +60,11 @@ ripple_gain_10x            OUT amplitude over VDDA amplitude at 1 MHz      rippl
 =========================  ==============================================  ==========================================
 
 The ramp run fits the known charge of 16 nA against the node swing from 1 us after the release
-to 0.2 us before the next reset, about 0.3 V. The offsets are stored less the dark drift over the
-offset bench's window, so that the model does not count that drift twice.
+to 0.2 us before the next reset, about 0.3 V. The offset run (benches/offset.sp, the 24 level
+shifters in place) starts its read frame from a lead-in of ten 6-cycle slots, so each pixel
+integrates over a window of its own. The offsets are stored less the dark drift over each pixel's
+window, so that the model does not count that drift twice. The model bench runs its readout
+beside its block runs, two single-threaded ngspice runs at a time.
 
 Integration window
 ------------------

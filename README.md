@@ -135,6 +135,17 @@ the row ci_time stays in signoff/pending with this figure. The three readouts ta
 samples 36 and the reference-dark offset 31 (design failures, section Run times of the cheaper
 benches, gives each lever and what it saved).
 
+## Release
+
+`signoff run --release` was run on each configuration after the clean-clone CI run, in that clone
+of ed57640. signoff/ductreadout.toml ended with SIGNOFF PASS (spec 31 of 31, faults 2 of 2), and
+signoff/core.toml, signoff/amplifier.toml, signoff/level_shifter.toml
+and signoff/supply_detector.toml each ended with SIGNOFF PASS. signoff/pending holds rows that
+signoff does not judge: the missed stretch row dark_drift_stretch with its best figure, ci_time
+(260 CPU minutes against 180), bench_tolerance (five offset samples just past 0.01 mV against the
+reference run), readout_time (the main job's 22 minutes against 12), and the parts of the shared
+four-photodiode pixel, which is not built yet. No release of the IP is cut while they stand.
+
 ## Blocks
 
 | Block | File | Ports |
@@ -213,9 +224,10 @@ and make and git, and stops if a tool or the kit is missing.
 | `make curves` | the datasheet curves in doc/: output against photocurrent at both gains with the model (`make transfer`, needs model/parameters/tt.json), and dark leakage against pixel level at 85 C on the extracted core (`make dark-sweep`) |
 
 In a fresh clone a new user first runs `python3 -m pip install -r requirements.txt` and then
-`make readout`, which builds the sequencer and the three layouts that it simulates. In a fresh clone
-of fb6a594 it took 1833 s of wall time (31 minutes, one other simulation running beside it) and
-read all 20 pixels within 0.62% of full scale.
+`make readout`, which builds the sequencer and the four layouts that it simulates. In a fresh clone
+of ed57640, with an empty HOME and the release run of the channel beside it on the other cores, it
+took 1323 s of wall time (1259 s of CPU) and read all 20 pixels within 0.614% of full scale. The
+aim of 12 minutes is missed, and stands in signoff/pending as readout_time.
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends with SIGNOFF OPEN.
