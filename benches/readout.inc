@@ -30,7 +30,10 @@ vdigital vddd 0 pwl(0 0 0.5u {vddd})
 .control
 set num_threads=1
 save out vcm sample valid gain pixel0 pixel1 pixel2 pixel3
-tran 10n $&t_stop
+* ngspice sets trtol to 1 in any deck with XSPICE devices; xtrtol restores its default of 7, the
+* value of every bench without them. The longest step is 50 ns, half a clock period.
+set xtrtol=7
+tran 10n $&t_stop 0 50n
 linearize out vcm sample valid gain pixel0 pixel1 pixel2 pixel3
 set wr_singlescale
 set wr_vecnames

@@ -22,31 +22,28 @@ vsupply vdda 0 sin({vdd} {ripple} 1meg 0 0 {phase - 360 * 1e6 * t_clamp})
 set num_threads=1
 save out vcm colsig colref
 
-* QUIET RUN
-tran 10n $&t_end
-let before = t_clamp + 50n
-meas tran out_clamp find v(out) at=$&before
-meas tran out_sample find v(out) at=$&t_sample
-meas tran vcm_sample find v(vcm) at=$&t_sample
-meas tran column_clamp find v(colsig) at=$&before
-meas tran column_sample find v(colsig) at=$&t_sample
-meas tran reference_clamp find v(colref) at=$&before
-meas tran reference_sample find v(colref) at=$&t_sample
-let signal_gain = -(out_sample - out_clamp) / ((column_sample - column_clamp) - (reference_sample - reference_clamp))
-let quiet = vcm_sample - out_sample
-echo "signal_gain $&signal_gain" > ripple.txt
-set quiet = $&quiet
-
 * FOUR PHASES
+* The sampled output of each phase, and the signal gain from the clamp to the sample. The
+* differences of opposite phases hold the ripple alone, and the mean of the four gains holds none of
+* it, so no run without ripple is needed.
+echo "ripple_v 0.02" > ripple.txt
 foreach angle 0 90 180 270
   alterparam ripple=0.02
   alterparam phase=$angle
   reset
   tran 10n $&t_end
-  meas tran rippled_out find v(out) at=$&t_sample
-  meas tran rippled_vcm find v(vcm) at=$&t_sample
-  let error = rippled_vcm - rippled_out - $quiet
-  echo "error_$angle $&error" >> ripple.txt
+  let before = t_clamp + 50n
+  meas tran out_clamp find v(out) at=$&before
+  meas tran out_sample find v(out) at=$&t_sample
+  meas tran vcm_sample find v(vcm) at=$&t_sample
+  meas tran column_clamp find v(colsig) at=$&before
+  meas tran column_sample find v(colsig) at=$&t_sample
+  meas tran reference_clamp find v(colref) at=$&before
+  meas tran reference_sample find v(colref) at=$&t_sample
+  let signal_gain = -(out_sample - out_clamp) / ((column_sample - column_clamp) - (reference_sample - reference_clamp))
+  let read = vcm_sample - out_sample
+  echo "signal_gain_$angle $&signal_gain" >> ripple.txt
+  echo "read_$angle $&read" >> ripple.txt
 end
 .endc
 .end

@@ -1,6 +1,9 @@
 * DIGITAL INPUTS
 * The reset is released at 1 us, and gain10 falls at t_gain.
-vclock clock 0 pulse(0 {vddd} 50n 2n 2n 48n 100n)
+* The clock rises in 2 ns at 50 ns and every 100 ns after, and falls back as one ramp over the rest
+* of the period. The sequencer acts on the rising edge only, so the falling edge needs no time
+* point of its own: a ramp sets no breakpoint of the source where nothing in the channel moves.
+vclock clock 0 pwl(0 0 50n 0 52n {vddd} 150n 0) r=50n
 vreset reset_n 0 pwl(0 0 1000n 0 1002n {vddd})
 venable enable 0 {vddd}
 vgain gain10 0 pwl(0 {vddd} {t_gain} {vddd} {t_gain + 2n} 0)

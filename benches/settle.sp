@@ -19,7 +19,8 @@ vdigital vddd 0 {vddd}
 .control
 set num_threads=1
 save out
-tran 1n $&t_end
+* The longest step is 5 ns, and the record is read on a 1 ns grid.
+tran 1n $&t_end 0 5n
 linearize out
 let final_from = t_end - 500n
 echo "select $&t_select" > settle_setup.txt

@@ -32,7 +32,8 @@ foreach order analog_first digital_first
   set second = 1
   set setup = "setup_{$order}.txt"
   set record = "startup_{$order}.txt"
-  tran 5n 30u
+* The longest step is 20 ns, and the record is read on a 5 ns grid.
+  tran 5n 30u 0 20n
   linearize
   let supply_current = -vsupply#branch
   let vbp = v(xdut.vbp)

@@ -352,17 +352,61 @@ the aim needs.
 Sequencer clock as a digital source
 -----------------------------------
 
-The analog clock (a PULSE source through an adc_bridge into d_cosim) sets a breakpoint at each of
-its edges, and a quarter of the readout's time points follow its falling edge, where nothing in the
-channel moves. We fed the sequencer from a d_source clock file instead, with its rising edges where
-the analog clock's had reached the sequencer, and every control edge landed at the same time. The
-time points of a 6 us window of the readout fell by about half, but the transient stopped with
-"timestep too small" on the VDDD branch, at 4.15 us with the default d_cosim delay and at the first
-control edge (1.25 us) with a 20 ns delay. Trapezoidal integration stopped at 4.15 us as well. A
-sawtooth analog clock, which keeps only the rising-edge breakpoints, also stopped (at 1.46 us, where
-no control edge falls), while one extracted shifter driven by the same edges simulated cleanly. A
-2 ns limit on the time step runs, but takes 4132 points against 2950. The cause was not found, so
-the clock stays an analog PULSE.
+The analog clock (a PULSE source through an adc_bridge into d_cosim) set a breakpoint at each of
+its edges, and a quarter of the readout's time points followed its falling edge, where nothing in the
+channel moves. A d_source clock file in its place, with its rising edges where the analog clock's had
+reached the sequencer, cut the time points of a 6 us window of the readout by about half, but the
+transient stopped with "timestep too small" on the VDDD branch, at 4.15 us with the default d_cosim
+delay and at the first control edge (1.25 us) with a 20 ns delay. Trapezoidal integration stopped at
+4.15 us as well. A 2 ns limit on the time step ran, but took 4132 points against 2950.
+
+The common cause was found in the readout's log: ngspice sets trtol to 1 in any deck with XSPICE
+devices ("Reducing trtol to 1 for xspice 'A' devices"), where every bench without them keeps the
+default of 7. Runs of the first 12 us of the readout at tt (``signoff sim`` of a copy of the readout
+deck with t_stop at 12 us, each ngspice run on one thread beside other runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock, trtol, longest step
+     - Accepted time points
+     - CPU seconds
+     - Result
+   * - PULSE, 1, 10 ns (the deck before)
+     - 6605
+     - 114.9
+     - reference
+   * - PULSE, 7, 10 ns
+     - 4986
+     - 92.3
+     - the flush frame's three samples within 0.12 mV of the reference row at 10x
+   * - sawtooth, 1, 10 ns
+     - 1667
+     - 42.8 (stopped)
+     - timestep too small at 4.05 us, on the VDDD branch
+   * - sawtooth, 7, 50 ns
+     - 3830
+     - 80.6
+     - the same samples within 0.19 mV
+   * - d_source, 7, 50 ns
+     - 2145
+     - 62.7 (failed)
+     - d_cosim: time reversal in Icarus (1.2514 us back to 1.2357 us)
+
+The sawtooth is a PWL clock with the 2 ns rise of the PULSE, repeated every 100 ns, that ramps back
+down over the rest of the period, so that only its rising edge sets breakpoints; the sequencer acts
+on the rising edge alone. The sawtooth of the first attempt was a PULSE with a width of 0, which
+ngspice reads as its default width: that clock stayed high after its first edge, and its stop at
+1.46 us said nothing of the sawtooth. A d_source clock fails with trtol at 7 as well, in another
+way: a clock event handed to Icarus at a time point that the analog solver later rejects cannot be
+taken back. No readout run with the analog sawtooth has reported a time reversal.
+
+The readout decks (benches/sequencer.inc and benches/readout.inc, used by the readout bench, the
+model bench's transistor readout and the review readouts) now take the sawtooth clock, ``set
+xtrtol=7`` and a longest step of 50 ns, half a clock period. The whole readout at tt took 515 CPU
+seconds (``signoff sim signoff/ductreadout.toml readout --corner tt``), its 20 reads within 0.19 mV
+of the reference run at 10x (0.019% of full scale) and within 0.010 mV at 1x, all 20 within their
+limit.
 
 Lead-in of the offset bench
 ---------------------------
@@ -399,7 +443,8 @@ Run times of the cheaper benches
 --------------------------------
 
 Each lever was measured on one bench at one corner (tt) before it went in. CPU seconds are user
-plus system time of one ngspice run.
+plus system time of one ngspice run. A figure "in the CI run of ed57640" is that run's wall time of
+the bench, with every core busy, shared out over its runs, so a little above their CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +494,53 @@ plus system time of one ngspice run.
      - 2950 points
      - stopped at 4.15 us
      - not kept (section Sequencer clock as a digital source)
+   * - sawtooth clock, trtol 7 and a 50 ns longest step in the readout decks
+     - readout, whole
+     - 1260 to 1440 s a corner in the CI run of ed57640
+     - 515 s
+     - reads within 0.019% of full scale of the reference run (section Sequencer clock as a
+       digital source)
+   * - the same
+     - model, tt (its transistor readout 32965 time points in the reference run, 14721 now)
+     - 980 s of wall time a corner, on two threads, in the CI run of ed57640
+     - 842 CPU s, 435 s of wall time
+     - parameters and errors in the CI run
+   * - reference-dark record ended after its read frame's last slot (t_end 201 us to 126 us)
+     - reference-dark offset
+     - about 620 s a corner in the CI run of ed57640
+     - 332 s
+     - all eleven printed offsets equal to the CI run of ed57640
+   * - the known-state bank as two shifters with m=12 in place of 24
+     - known state, tt (four runs)
+     - about 150 s
+     - 18.9 s
+     - currents within 0.04%, output levels within 2e-11 V, but not kept: ngspice can drop an m=
+       on a subcircuit silently, so the bank keeps its 24 instances
+   * - ripple from the four phases alone, without the quiet run
+     - ripple, tt
+     - five runs
+     - four runs, 110 s
+     - rejection 54.82 dB and ripple amplitude 0.3526 mV, equal to the CI run of ed57640
+   * - longest step 5 ns in place of 1 ns
+     - settle, tt
+     - about 160 s
+     - 45 s
+     - settle_ns 1599.0 equal, final level 0.01 mV apart
+   * - longest step 20 ns in place of 5 ns
+     - start-up, tt
+     - about 260 s
+     - 61 s
+     - startup_us and every figure of the rows equal
+   * - longest step 100 ns in the reference-dark offset
+     - reference-dark offset
+     - about 620 s
+     - 275 s
+     - not kept: pixels 1 to 9 moved by 0.28 mV
+   * - longest step 100 ns in the offset samples
+     - offset samples 1 and 2, tt
+     - 85 s a sample
+     - 56 s a sample
+     - not kept: offsets moved by up to 0.30 mV
 
 The clean-clone CI run of ed57640 took 260 CPU minutes and 38 minutes of wall time, against 392
 and 57 for f18baff. The sums of each bench's run times in that run, with every core busy (so a

@@ -265,11 +265,25 @@ def post_readout(folder):
     print(f"pixels_ok = {sum(entry['ok'] for entry in judged)}")
 
 
+RIPPLE_PHASES = (0, 90, 180, 270)
+
+
 def post_ripple(folder):
-    setup = settings(folder / "ripple.txt")
-    errors = [setup[f"error_{phase}"] for phase in (0, 90, 180, 270)]
-    print(f"ripple_amplitude_mv = {quadrature_amplitude(errors) * 1e3:.4f}")
-    print(f"rejection_db = {rejection_db(setup['signal_gain'], errors):.2f}")
+    """Rejection from the read and the signal gain of each of the four ripple phases.
+
+    Opposite phases differ by the ripple alone, so the quadrature fit needs no quiet read, and the ripple
+    cancels in the mean of the four gains.
+    """
+    path = folder / "ripple.txt"
+    setup = settings(path)
+    names = [f"{kind}_{phase}" for kind in ("read", "signal_gain") for phase in RIPPLE_PHASES]
+    missing = [name for name in names if name not in setup]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    reads = [setup[f"read_{phase}"] for phase in RIPPLE_PHASES]
+    signal_gain = sum(setup[f"signal_gain_{phase}"] for phase in RIPPLE_PHASES) / len(RIPPLE_PHASES)
+    print(f"ripple_amplitude_mv = {quadrature_amplitude(reads) * 1e3:.4f}")
+    print(f"rejection_db = {rejection_db(signal_gain, reads):.2f}")
 
 
 def post_noise(folder):

@@ -189,8 +189,9 @@ SCENARIOS = {
     "frames": lambda: run([1, 1], frame_cycles=250),
     # ten lead-in slots, then one read frame
     "lead": lambda: lead_run(frame_cycles=250),
-    # flush frame, then one read frame, both of 1000 cycles
-    "long": lambda: run([1, 1], frame_cycles=1000),
+    # flush frame, then one read frame, both of 1000 cycles; the record ends with the read frame's last
+    # slot, since its idle after the reads bears on no read
+    "long": lambda: run([1, 1], frame_cycles=1000)[:LEAD_IN + 1000 + SLOT * 10],
     # pixel 0 alone, read at 10x and then at 1x
     "single": lambda: run([1, 1, 0], frame_cycles=100, pixels=[0], primed=[0]),
     # pixel 0 once at 10x after a short integration

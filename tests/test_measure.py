@@ -90,6 +90,50 @@ def test_fit_needs_four_phases():
         measure.quadrature_amplitude([1e-3, 0.0, -1e-3])
 
 
+def ripple_case(folder, amplitude=4e-3, gain=10.0, drop=None):
+    """A ripple record: reads offset by 0.3 V with a sinusoid 30 degrees off the clamp phase, and each
+    phase's gain moved by the ripple in proportion to its read."""
+    lines = ["ripple_v 0.02"]
+    for phase in (0, 90, 180, 270):
+        error = amplitude * math.cos(math.radians(phase - 30))
+        lines += [f"signal_gain_{phase} {gain * (1 + error)!r}", f"read_{phase} {0.3 + error!r}"]
+    lines = [line for line in lines if drop is None or not line.startswith(drop + " ")]
+    (folder / "ripple.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_post_ripple_of_a_known_case(tmp_path, capsys):
+    # 4 mV at the output from 20 mV at gain 10 is 33.98 dB; the 0.3 V offset and the gain's ripple
+    # drop out of the four phases
+    ripple_case(tmp_path)
+    measure.post_ripple(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["ripple_amplitude_mv"]) == pytest.approx(4.0, abs=1e-4)
+    assert float(printed["rejection_db"]) == pytest.approx(33.98, abs=0.006)
+
+
+def test_post_ripple_tells_a_factor_of_two(tmp_path, capsys):
+    # twice the ripple at the output is 6.02 dB less rejection; twice the gain, 6.02 dB more
+    ripple_case(tmp_path, amplitude=8e-3)
+    measure.post_ripple(tmp_path)
+    ripple_case(tmp_path, gain=20.0)
+    measure.post_ripple(tmp_path)
+    found = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith("rejection_db")]
+    assert found == pytest.approx([27.96, 39.999], abs=0.006)
+
+
+def test_post_ripple_fails_on_a_missing_phase(tmp_path):
+    ripple_case(tmp_path, drop="read_180")
+    with pytest.raises(measure.MeasureError, match="read_180"):
+        measure.post_ripple(tmp_path)
+
+
+def test_post_ripple_fails_on_a_garbled_line(tmp_path):
+    ripple_case(tmp_path)
+    (tmp_path / "ripple.txt").write_text((tmp_path / "ripple.txt").read_text().replace("read_90 ", "read_90 x"))
+    with pytest.raises(measure.MeasureError):
+        measure.post_ripple(tmp_path)
+
+
 # NOISE
 
 def test_autozero_ktc_of_two_picofarads():
