@@ -162,3 +162,35 @@ class Channel:
         """
         self.gain(setting)
         return self.p.ripple_gain_10x * ripple
+
+
+# SHARED COLUMN
+
+class SharedColumn:
+    """Share of photodiode charge onto the shared node sn, one photodiode at a time or four together."""
+
+    def __init__(self, full_gain, binned_gain, photodiode_cap):
+        if not 0 < full_gain < binned_gain < 1:
+            raise ModelError(f"share gains of {full_gain} (one photodiode) and {binned_gain} (four) are not "
+                             "below 1 with the binned gain the larger")
+        if photodiode_cap <= 0:
+            raise ModelError(f"a photodiode capacitance of {photodiode_cap} F")
+        self.full_gain, self.binned_gain, self.photodiode_cap = full_gain, binned_gain, photodiode_cap
+
+    def sn_capacitance(self):
+        """Csn from the full-mode share gain: Cpd / (Cpd + Csn) = gain."""
+        return self.photodiode_cap * (1 / self.full_gain - 1)
+
+    def binned_ratio(self):
+        """Binned read over the mean of the four full-mode reads, 4 (Cpd + Csn) / (4 Cpd + Csn) for pure sharing."""
+        return self.binned_gain / self.full_gain
+
+    def sn_drop(self, drops, binned):
+        """Drop of sn for the photodiodes' own drops, one photodiode or the four of a binned read."""
+        if binned:
+            if len(drops) != 4:
+                raise ModelError(f"a binned read takes four photodiodes, not {len(drops)}")
+            return self.binned_gain * sum(drops) / 4
+        if len(drops) != 1:
+            raise ModelError(f"a full-mode read takes one photodiode, not {len(drops)}")
+        return self.full_gain * drops[0]

@@ -339,6 +339,20 @@ def post_offset(folder, scenario="lead"):
     print(f"offset_p0_less_rest_mv = {offsets[0] - sum(offsets[k] for k in range(1, 10)) / 9:.4f}")
 
 
+def post_shared_offset(folder, mode="full"):
+    """Offset of each photodiode of the short shared column against its reference, referred to the column."""
+    data = table(folder / "short.txt", ["time", "out", "vcm"])
+    states = sequence.SCENARIOS[f"shared_{mode}"]()
+    slots = sequence.times(states)
+    expected = sequence.shared_slots(mode, (0, 1))
+    if len(slots) != len(expected):
+        raise MeasureError(f"the record holds {len(slots)} slots, not {len(expected)}")
+    for slot, (pixel, diodes) in zip(slots, expected):
+        read = value_at(data["time"], data["vcm"], slot["sample"]) - value_at(data["time"], data["out"], slot["sample"])
+        label = "abcd"[diodes[0]] if mode == "full" else ""
+        print(f"offset_p{pixel}{label}_mv = {read / 10 * 1e3:.4f}")
+
+
 SUPPLY_ORDERS = ("analog_first", "digital_first")
 SHIFTER_CASES = tuple(f"{state}_{order}" for state in ("low", "high") for order in SUPPLY_ORDERS)
 
@@ -367,6 +381,7 @@ POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_ampl
          "settle": post_settle, "offset": post_offset,
          "offset_frames": lambda folder: post_offset(folder, "frames"),
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
+         "shared_offset": post_shared_offset,
          "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}
 
 

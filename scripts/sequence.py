@@ -18,7 +18,7 @@ LEAD_SLOT = 6
 CONTROLS = [f"rst{k}" for k in range(10)] + [f"sel{k}" for k in range(10)] + ["rstref", "selref", "az", "gain"]
 COMPLEMENTS = ["az", "gain"]      # controls whose shifter drives the channel from outb as well
 DRAWN = ("az",)       # lines that the sources decks take from a drawn level shifter
-LINE_LOADS = {"rst": "reset", "sel": "select", "az": "az", "gain": "az"}    # measured shifter output of each line
+LINE_LOADS = {"rst": "reset", "sel": "select", "az": "az", "gain": "az", "tx": "reset"}    # measured shifter output of each line
 EDGE_SHARES = (0, 10, 25, 50, 75, 90, 100)    # percent of the swing at which a shifter edge is given
 
 
@@ -184,6 +184,87 @@ def held(lead_in, hold, holder=9):
     return states
 
 
+# SHARED COLUMN
+PHOTODIODES = 4
+TRANSFER_ON, TRANSFER_OFF = 1, 21
+REFERENCE_RELEASE = {"full": 80, "binned": 5}    # cycles from a reference photodiode's release to its transfer
+
+
+def shared_slots(mode, pixels):
+    """Pixel and photodiodes of each slot of a shared-column frame."""
+    if mode == "full":
+        return [(pixel, [diode]) for pixel in pixels for diode in range(PHOTODIODES)]
+    return [(pixel, list(range(PHOTODIODES))) for pixel in pixels]
+
+
+def shared_run(mode, pixels=(0, 1), lead_in=100, window=80, gain=1):
+    """A lead-in and one read frame of the shared column, driven from sources.
+
+    Through the lead-in every reset and transfer switch is on, as the reference's are through the idle, so
+    each photodiode starts from VRST. Each photodiode is released window cycles before its transfer, and
+    each reference photodiode REFERENCE_RELEASE cycles before its own, as the sequencer releases them.
+    """
+    pixels = list(pixels)
+    slots = shared_slots(mode, pixels)
+    length = lead_in + SLOT * len(slots)
+    transfers = {}
+    reference = {diode: [] for diode in range(PHOTODIODES)}
+    for index, (pixel, diodes) in enumerate(slots):
+        start = lead_in + SLOT * index
+        for diode in diodes:
+            transfers[PHOTODIODES * pixel + diode] = start + TRANSFER_ON
+            reference[diode].append(start + TRANSFER_ON)
+    if min(transfers.values()) < window or min(min(times) for times in reference.values()) < REFERENCE_RELEASE[mode]:
+        raise ValueError(f"a lead-in of {lead_in} cycles is too short to release every photodiode in time")
+    states = []
+    for cycle in range(length):
+        state = {f"tx{line}": 0 for line in range(PHOTODIODES * max(pixels) + PHOTODIODES)}
+        state.update({f"txref{diode}": 0 for diode in range(PHOTODIODES)})
+        state.update({f"rst{pixel}": 1 for pixel in pixels})
+        state.update({f"sel{pixel}": 0 for pixel in pixels})
+        state.update(rstref=1, selref=1, az=1, gain=gain, sample=0, pixel=pixels[0], photodiode=0)
+        for line, transfer in transfers.items():
+            state[f"tx{line}"] = int(cycle < transfer - window)
+        active = []
+        if cycle < lead_in:
+            state[f"sel{pixels[0]}"] = 1
+        else:
+            index, step = divmod(cycle - lead_in, SLOT)
+            pixel, diodes = slots[index]
+            state[f"sel{pixel}"] = 1
+            if step < 1:
+                state[f"sel{slots[index - 1][0] if index else pixels[0]}"] = 1
+            state[f"rst{pixel}"] = int(step >= RESET_ON)
+            state["rstref"] = int(step >= RESET_ON)
+            state["az"] = int(not CLAMP <= step < AUTOZERO_ON)
+            state["sample"] = int(step == SAMPLE)
+            state.update(pixel=pixel, photodiode=diodes[0])
+            if TRANSFER_ON <= step < TRANSFER_OFF:
+                active = diodes
+                for diode in diodes:
+                    state[f"tx{PHOTODIODES * pixel + diode}"] = 1
+        for diode, times in reference.items():
+            upcoming = [time for time in times if time > cycle]
+            held = bool(upcoming) and cycle < upcoming[0] - REFERENCE_RELEASE[mode]
+            state[f"txref{diode}"] = int(diode in active or held)
+        states.append(state)
+    return states
+
+
+def shared_windows(states, mode, pixels=(0, 1)):
+    """Cycles from each photodiode's release to its transfer, keyed by the photodiode's line number."""
+    found = {}
+    for line in range(PHOTODIODES * max(pixels) + PHOTODIODES):
+        name = f"tx{line}"
+        falls = [cycle for cycle in range(1, len(states)) if states[cycle - 1][name] and not states[cycle][name]]
+        rises = [cycle for cycle in range(1, len(states)) if not states[cycle - 1][name] and states[cycle][name]]
+        if line // PHOTODIODES in pixels:
+            if not falls or not rises or rises[0] < falls[0]:
+                raise ValueError(f"photodiode {line} is not released before its transfer")
+            found[line] = rises[0] - falls[0]
+    return found
+
+
 SCENARIOS = {
     # flush frame, then one read frame
     "frames": lambda: run([1, 1], frame_cycles=250),
@@ -200,6 +281,9 @@ SCENARIOS = {
     "settle": lambda: held(30, 66),
     # every control low, as before the sequencer is enabled
     "quiet": lambda: [dict.fromkeys(CONTROLS + ["sample", "pixel"], 0)],
+    # the short shared column, two pixels and the reference, in each mode
+    "shared_full": lambda: shared_run("full"),
+    "shared_binned": lambda: shared_run("binned"),
 }
 
 
@@ -227,7 +311,10 @@ def main():
              f".param t_end={len(states) * CLOCK_NS * 1e-9:.6g}"]
     for name in ("select", "clamp", "reset", "sample"):
         lines += [f".param t_{name}={slots[-1][name]:.6g}"] if slots else []
-    if args.lines:
+    if args.scenario.startswith("shared_"):
+        names = [name for name in states[0] if name not in ("sample", "pixel", "photodiode")]
+        lines += [line(states, name) for name in names] + [line(states, name, True) for name in COMPLEMENTS]
+    elif args.lines:
         lines += [pwl(states, name) if name in DRAWN else line(states, name) for name in CONTROLS]
         lines += [line(states, name, True) for name in COMPLEMENTS if name not in DRAWN]
     else:

@@ -392,3 +392,38 @@ def test_offset_post_fails_on_a_short_or_missing_record(tmp_path):
     offset_record(tmp_path / "offset.txt", "lead", [0.3] * 10, end=20e-6)
     with pytest.raises(measure.MeasureError):
         measure.post_offset(tmp_path)
+
+
+# SHARED COLUMN OFFSETS
+
+def shared_record(folder, offsets_mv, drop=None):
+    """A short-column record in which OUT sits 10 x offset below VCM through each slot's sample."""
+    states = sequence.SCENARIOS["shared_full"]()
+    slots = sequence.times(states)
+    time = np.arange(0, len(states) * 100e-9, 10e-9)
+    out = np.full_like(time, 1.5)
+    for slot, offset in zip(slots, offsets_mv):
+        out[(time > slot["sample"] - 50e-9) & (time < slot["sample"] + 50e-9)] = 1.5 - 10 * offset * 1e-3
+    lines = ["time out vcm"] + [f"{a:.9g} {b:.9g} 1.5" for a, b in zip(time, out)]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop)]
+    (folder / "short.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_shared_offsets_in_slot_order(tmp_path, capsys):
+    # unequal offsets, so a swapped slot or a factor of 10 shows
+    offsets = [0.5, -1.0, 2.0, -3.0, 0.25, 4.0, -0.75, 1.5]
+    shared_record(tmp_path, offsets)
+    measure.post_shared_offset(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    names = [f"offset_p{pixel}{letter}_mv" for pixel in (0, 1) for letter in "abcd"]
+    assert list(printed) == names
+    assert [float(printed[name]) for name in names] == pytest.approx(offsets, abs=1e-4)
+
+
+def test_shared_offsets_fail_on_a_missing_column(tmp_path):
+    shared_record(tmp_path, [0.0] * 8)
+    text = (tmp_path / "short.txt").read_text().replace("time out vcm", "time out")
+    (tmp_path / "short.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.post_shared_offset(tmp_path)
