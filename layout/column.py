@@ -111,7 +111,6 @@ WELL_OUTER = (RING_LEFT, RING_RIGHT)
 FOLLOWER_Y = 2.03
 ROW = {"ntap": 1.67, "s1": 2.18, "d": 2.96, "s2": 3.74}  # centres of the follower's rows
 TAP_Y = (2.56, 3.36)
-POCKET_GAP = PITCH - (TAP_Y[1] - TAP_Y[0]) - 2 * 0.62  # NWell between two pockets
 RESET_Y = (2.81, 3.11)
 RST_Y = 3.48
 SEL_Y = 2.14
@@ -278,9 +277,9 @@ def pixel(sheet, y, lines, rst=None, sel=None, pd=None, col=None, rst_line=None,
     to_line(sheet, vss_x, y + VSS_Y, lines.index("vss"))
 
 
-def isolated_well(sheet, bottom, top, pixels):
-    """NWell ring with nBuLay under its hole, split into one pocket a pixel, the ring's tie on the left
-    side only, and the vpw line."""
+def isolated_well(sheet, bottom, top, pixels, pitch=PITCH):
+    """NWell ring with nBuLay under its hole, split into a pocket every pitch (one a pixel by default), the
+    ring's tie on the left side only, and the vpw line."""
     sheet.box(NWELL, RING_LEFT, bottom - RING, RING_LEFT + RING, top + RING)
     sheet.box(NWELL, RING_RIGHT - RING, bottom - RING, RING_RIGHT, top + RING)
     sheet.box(NWELL, RING_LEFT, bottom - RING, RING_RIGHT, bottom)
@@ -289,9 +288,10 @@ def isolated_well(sheet, bottom, top, pixels):
     # POCKETS
     # NWell across the hole between pixels, down to the nBuLay, so that a reset's pix diffusion
     # forward biased by an overexposed pixel meets n-type silicon before another pixel's diffusion.
+    gap = pitch - (TAP_Y[1] - TAP_Y[0]) - 2 * 0.62
     for index in range(1, pixels):
-        y = index * PITCH
-        sheet.box(NWELL, RING_LEFT, y + TAP_Y[0] - 0.62 - POCKET_GAP, RING_RIGHT, y + TAP_Y[0] - 0.62)
+        y = index * pitch
+        sheet.box(NWELL, RING_LEFT, y + TAP_Y[0] - 0.62 - gap, RING_RIGHT, y + TAP_Y[0] - 0.62)
     sheet.box(NBULAY, RING_LEFT + NBL_INSET, bottom - RING + NBL_INSET, RING_RIGHT - NBL_INSET, top + RING - NBL_INSET)
 
     # ring tie with a contact every 0.37 um (LU.d)
