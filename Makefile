@@ -6,7 +6,7 @@ CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 LINE_SCENARIOS := lead slot
 LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
-.PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow layout twopixel rules readout parameters review crossings linearity integration \
+.PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow layout twopixel sharedpair rules readout parameters review crossings linearity integration \
 	curves transfer dark-sweep injection test unit signoff pending clean
 
 all: rtl sizing
@@ -51,6 +51,15 @@ twopixel: layout/twopixel.py layout/column.py
 	$(PYTHON) layout/twopixel.py
 	signoff run review/twopixel.toml --only drc,lvs
 	signoff extract review/twopixel.toml twopixel
+
+# Two shared pixels, each switch in a pocket of its own. The extracted netlist must hold every transfer
+# and reset on vpw and every select on vss.
+sharedpair: layout/shared_pair.py layout/column.py
+	$(PYTHON) layout/shared_pair.py
+	signoff run review/shared_pair.toml --only drc,lvs
+	signoff extract review/shared_pair.toml shared_pair
+	$(PYTHON) layout/rules.py build/gds/shared_pair.gds
+	$(PYTHON) scripts/pocket_bulks.py build/extracted/shared_pair.spice
 
 # Own measures of LU.b, the wide-metal spacings and NBL.d on every drawn block
 rules: layout
@@ -203,7 +212,7 @@ signoff: rtl layout
 	signoff run signoff/level_shifter.toml
 	signoff run signoff/supply_detector.toml
 
-test: unit pending twopixel rules signoff
+test: unit pending twopixel sharedpair rules signoff
 
 clean:
 	rm -rf build
