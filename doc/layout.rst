@@ -189,6 +189,71 @@ the extracted netlist by its nets, so signoff/core.toml judges dark_drift on the
 ``make rules`` measures LU.b, the wide-metal spacings and NBL.d on the drawn core with the
 project's own script (layout/rules.py), and finds no violation.
 
+Shared pixel pair
+-----------------
+
+.. image:: ../layout/shared_pair.png
+
+The shared pair (layout/shared_pair.py, spice/shared_pair.sp, review/shared_pair.toml) is the
+test cell of the shared column: two shared_pixel instances on one col, vrst, vpw and vss. It is
+drawn with the helpers of layout/column.py.
+
+Each shared pixel takes five pockets of the isolated well, from the bottom the transfer switches of
+photodiodes a and b, the reset, and those of c and d. The ten pockets sit at a pitch of 3.0 um
+inside one NWell ring over nBuLay, both on vpw, and are parted by NWell strips 0.96 um wide, so
+every transfer switch has a pocket of its own. Every pocket holds the 3T reset's drawing with its
+own p-tap 0.3 um beside the left diffusion. The left diffusion is on sn in all five pockets, and the
+right one is the smallest contacted diffusion: pdX in a transfer pocket and vrst in the reset's.
+Every pdX therefore has the junction of the 3T pixel's pix (0.1004 pm2, 1.23 um), and every sn
+diffusion is 0.102 pm2 with 1.28 um of perimeter.
+
+sn runs on Metal1 over the left contacts of its five pockets, steps up to Metal2 in the NWell above
+the reset and crosses to the follower's gate strap. The follower and select are drawn as in the 3T
+pixel, 2.3 um from the nBuLay, with the select's substrate tap beside it. Metal4 on vss covers the
+pockets, the follower and the select.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Label
+   * - txa0 to txd1, rst0, rst1
+     - Metal2 at the left edge of each pocket
+   * - pda0 to pdd1
+     - Metal2 on the right diffusion of each transfer switch
+   * - sel0, sel1
+     - Metal2 right of each select
+   * - col, vss, vrst
+     - Metal3 lines below the cell
+   * - vpw
+     - Metal1 on the ring's tie, below the cell
+
+``make sharedpair`` draws the cell, runs the kit's DRC and LVS and the extraction, runs
+layout/rules.py, and checks with scripts/pocket_bulks.py that every transfer and reset in the
+extracted netlist has its bulk on vpw and every select on vss. It gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - 0 errors
+   * - LVS
+     - match, 14 devices and 24 ports
+   * - layout/rules.py
+     - no violation
+   * - Switch bulks
+     - 12 switches checked, 0 faults
+   * - Area
+     - 700.9 um2
+   * - Wiring capacitance of sn
+     - 3.62 fF (xpix0_sn), 3.61 fF (xpix1_sn)
+
+The wiring capacitance is the sum of the extracted couplings of each sn, of which vpw takes
+1.14 fF, col 0.78 fF and vss 0.64 fF. The junctions and the follower's gate come on top of it from
+the device models.
+
 Amplifier
 ---------
 
