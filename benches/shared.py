@@ -28,6 +28,8 @@ WORKERS = 2
 # Pixel 0 has photodiode a near full scale and the other three dark, pixel 1 the reverse with three
 # levels, so one run holds the crosstalk both ways and four unequal charges for the binned read.
 LEVELS = {0: 0.9, 1: 0.0, 2: 0.0, 3: 0.0, 4: 0.0, 5: 0.3, 6: 0.6, 7: 0.9}
+# The model's chain gain comes from a run of its own, half of full scale on photodiode a of pixel 0.
+BLOCK = {0: 0.5, 1: 0.0, 2: 0.0, 3: 0.0, 4: 0.0, 5: 0.0, 6: 0.0, 7: 0.0}
 
 
 def shared_deck(template, cells, header, params=None):
@@ -41,10 +43,9 @@ def current(level):
     return level * FULL_SCALE / GAIN * PHOTODIODE_CAP / WINDOW
 
 
-def short_reads(folder, cells, header, mode, lit):
+def short_reads(folder, cells, header, mode, light, name):
     """Reads at 10x (VCM less OUT at each sample) of a short-column run, in slot order."""
-    params = {f"iph{line}": f"{current(LEVELS[line]) if lit else 0:.6g}" for line in LEVELS}
-    name = f"{mode}_{'lit' if lit else 'dark'}"
+    params = {f"iph{line}": f"{current(light.get(line, 0.0)):.6g}" for line in LEVELS}
     run = folder / name
     channel_bench.simulate(run, "short", shared_deck(f"short_{mode}.sp", cells, header, params))
     data = measure.table(run / "short.txt", ["time", "out", "vcm"])
@@ -77,8 +78,9 @@ def share_gains(folder, cells, header):
 def corner_runs(folder, cells, header):
     jobs = {"share": (share_gains, (folder, cells, header))}
     for mode in ("full", "binned"):
-        for lit in (False, True):
-            jobs[(mode, lit)] = (short_reads, (folder, cells, header, mode, lit))
+        jobs[(mode, False)] = (short_reads, (folder, cells, header, mode, {}, f"{mode}_dark"))
+        jobs[(mode, True)] = (short_reads, (folder, cells, header, mode, LEVELS, f"{mode}_lit"))
+    jobs["block"] = (short_reads, (folder, cells, header, "full", BLOCK, "block"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
@@ -135,6 +137,23 @@ def main():
     print(f"binned_ratio = {ratio:.5f}")
     print(f"binned_error_fs_pct = {max(abs(error) for error in errors) / FULL_SCALE * 100:.4f}")
     print(f"reads_ok = {ok}")
+
+    # MODEL
+    block = runs["block"][0] - runs[("full", False)][0]
+    chain_gain = block / shared.read([current(BLOCK[0])], WINDOW, 1.0, False)
+    print(f"chain_gain = {chain_gain:.4f}")
+    model_errors = []
+    for line, level in LEVELS.items():
+        if level:
+            modelled = shared.read([current(level)], WINDOW, chain_gain, False)
+            model_errors.append(modelled - full[line])
+            print(f"model_full_{line}_mv = {modelled * 1e3:.3f}")
+    for pixel in (0, 1):
+        lines = range(sequence.PHOTODIODES * pixel, sequence.PHOTODIODES * pixel + sequence.PHOTODIODES)
+        modelled = shared.read([current(LEVELS[line]) for line in lines], WINDOW, chain_gain, True)
+        model_errors.append(modelled - binned[pixel])
+        print(f"model_binned_{pixel}_mv = {modelled * 1e3:.3f}")
+    print(f"model_error_fs_pct = {max(abs(error) for error in model_errors) / FULL_SCALE * 100:.4f}")
     return 0
 
 

@@ -3,6 +3,7 @@ ductreadout shared short column, binned mode
 .include photodiode.sp
 .include short_channel.inc
 .include short_fixture.inc
+vsupply vdda 0 {vdd}
 .include lines_shared_binned.inc
 
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0

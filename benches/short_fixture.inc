@@ -13,7 +13,6 @@ xdioderef2 pdref2 0 photodiode_dark
 xdioderef3 pdref3 0 photodiode_dark
 
 * REFERENCES
-vsupply vdda 0 {vdd}
 vrst_source vrst_source 0 1.55
 rvrst_source vrst_source vrst 1k
 vpw_source vpw_source 0 {vpw}

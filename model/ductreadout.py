@@ -194,3 +194,8 @@ class SharedColumn:
         if len(drops) != 1:
             raise ModelError(f"a full-mode read takes one photodiode, not {len(drops)}")
         return self.full_gain * drops[0]
+
+    def read(self, currents, integration, chain_gain, binned):
+        """VCM less OUT at the sample, offset removed: chain gain times sn's drop for the photocurrents."""
+        drops = [current * integration / self.photodiode_cap for current in currents]
+        return chain_gain * self.sn_drop(drops, binned)

@@ -188,6 +188,7 @@ def held(lead_in, hold, holder=9):
 PHOTODIODES = 4
 TRANSFER_ON, TRANSFER_OFF = 1, 21
 REFERENCE_RELEASE = {"full": 80, "binned": 5}    # cycles from a reference photodiode's release to its transfer
+SHARED_LEAD = 100
 
 
 def shared_slots(mode, pixels):
@@ -197,14 +198,18 @@ def shared_slots(mode, pixels):
     return [(pixel, list(range(PHOTODIODES))) for pixel in pixels]
 
 
-def shared_run(mode, pixels=(0, 1), lead_in=100, window=80, gain=1):
+def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1):
     """A lead-in and one read frame of the shared column, driven from sources.
 
-    Through the lead-in every reset and transfer switch is on, as the reference's are through the idle, so
-    each photodiode starts from VRST. Each photodiode is released window cycles before its transfer, and
-    each reference photodiode REFERENCE_RELEASE cycles before its own, as the sequencer releases them.
+    Every reset is on through the lead-in and every transfer switch for its first cycles, so each
+    photodiode starts from VRST. Each photodiode is then reset again through its own transfer switch
+    alone, as in its slot, and released window cycles before its transfer, and each reference photodiode
+    REFERENCE_RELEASE cycles before its own, as the sequencer releases them. With two transfer switches of
+    a pixel open at once, one photodiode's current through the shared reset would move the other's
+    released level.
     """
     pixels = list(pixels)
+    lead_in = SHARED_LEAD if lead_in is None else lead_in
     slots = shared_slots(mode, pixels)
     length = lead_in + SLOT * len(slots)
     transfers = {}
@@ -224,7 +229,8 @@ def shared_run(mode, pixels=(0, 1), lead_in=100, window=80, gain=1):
         state.update({f"sel{pixel}": 0 for pixel in pixels})
         state.update(rstref=1, selref=1, az=1, gain=gain, sample=0, pixel=pixels[0], photodiode=0)
         for line, transfer in transfers.items():
-            state[f"tx{line}"] = int(cycle < transfer - window)
+            release = transfer - window
+            state[f"tx{line}"] = int(cycle < PRIME or release - (RESET_OFF - RESET_ON) <= cycle < release)
         active = []
         if cycle < lead_in:
             state[f"sel{pixels[0]}"] = 1
@@ -251,17 +257,18 @@ def shared_run(mode, pixels=(0, 1), lead_in=100, window=80, gain=1):
     return states
 
 
-def shared_windows(states, mode, pixels=(0, 1)):
-    """Cycles from each photodiode's release to its transfer, keyed by the photodiode's line number."""
+def shared_windows(states, pixels=(0, 1), lead_in=SHARED_LEAD):
+    """Cycles from each photodiode's last release to its transfer in the read frame, by line number."""
     found = {}
-    for line in range(PHOTODIODES * max(pixels) + PHOTODIODES):
+    for line in range(PHOTODIODES * min(pixels), PHOTODIODES * max(pixels) + PHOTODIODES):
         name = f"tx{line}"
-        falls = [cycle for cycle in range(1, len(states)) if states[cycle - 1][name] and not states[cycle][name]]
-        rises = [cycle for cycle in range(1, len(states)) if not states[cycle - 1][name] and states[cycle][name]]
-        if line // PHOTODIODES in pixels:
-            if not falls or not rises or rises[0] < falls[0]:
-                raise ValueError(f"photodiode {line} is not released before its transfer")
-            found[line] = rises[0] - falls[0]
+        changes = [cycle for cycle in range(1, len(states)) if states[cycle][name] != states[cycle - 1][name]]
+        transfers = [cycle for cycle in changes if states[cycle][name] and cycle >= lead_in
+                     and (cycle - lead_in) % SLOT == TRANSFER_ON]
+        releases = [cycle for cycle in changes if not states[cycle][name] and transfers and cycle < transfers[0]]
+        if not transfers or not releases:
+            raise ValueError(f"photodiode {line} is not released before its transfer")
+        found[line] = transfers[0] - releases[-1]
     return found
 
 
@@ -284,6 +291,9 @@ SCENARIOS = {
     # the short shared column, two pixels and the reference, in each mode
     "shared_full": lambda: shared_run("full"),
     "shared_binned": lambda: shared_run("binned"),
+    # the first slot of each, for the ripple runs
+    "shared_full_slot": lambda: shared_run("full")[:SHARED_LEAD + SLOT],
+    "shared_binned_slot": lambda: shared_run("binned")[:SHARED_LEAD + SLOT],
 }
 
 

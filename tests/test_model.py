@@ -429,3 +429,41 @@ def test_block_runs_fails_without_a_run():
     del runs["noise"]
     with pytest.raises(KeyError):
         bench.block_runs(runs)
+
+
+# SHARED COLUMN
+
+def shared_gains(cpd=410e-15, csn=12e-15):
+    return cpd / (cpd + csn), 4 * cpd / (4 * cpd + csn)
+
+
+def test_shared_column_recovers_its_node_and_ratio():
+    full, binned = shared_gains()
+    column = ductreadout.SharedColumn(full, binned, 410e-15)
+    assert column.sn_capacitance() == pytest.approx(12e-15, rel=1e-9)
+    # 4 (Cpd + Csn) / (4 Cpd + Csn) with Csn 12 fF
+    assert column.binned_ratio() == pytest.approx(4 * 422 / 1652, rel=1e-9)
+
+
+def test_shared_read_of_one_photodiode_and_of_four():
+    full, binned = shared_gains()
+    column = ductreadout.SharedColumn(full, binned, 410e-15)
+    # 1 nA for 8 us on 410 fF drops the photodiode by 19.51 mV
+    one = column.read([1e-9], 8e-6, 10.0, False)
+    assert one == pytest.approx(10 * full * 8e-15 / 410e-15, rel=1e-9)
+    four = column.read([1e-9, 0.0, 2e-9, 1e-9], 8e-6, 10.0, True)
+    assert four == pytest.approx(10 * binned * 8e-15 / 410e-15, rel=1e-9)
+    assert four > one
+
+
+def test_shared_column_refuses_bad_gains_and_counts():
+    full, binned = shared_gains()
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.SharedColumn(binned, full, 410e-15)
+    with pytest.raises(ductreadout.ModelError):
+        ductreadout.SharedColumn(full, binned, 0.0)
+    column = ductreadout.SharedColumn(full, binned, 410e-15)
+    with pytest.raises(ductreadout.ModelError):
+        column.read([1e-9, 1e-9], 8e-6, 10.0, True)
+    with pytest.raises(ductreadout.ModelError):
+        column.read([1e-9, 1e-9], 8e-6, 10.0, False)

@@ -112,3 +112,43 @@ def test_lines_take_the_autozero_pair_from_a_drawn_shifter(tmp_path, monkeypatch
     assert "vcontrol_az control_az 0 pwl(" in text
     assert "vline_az " not in text and "vline_azb " not in text
     assert "vline_gainb line_gainb 0 pwl(" in text and "vline_rst0 line_rst0 0 pwl(" in text
+
+
+# SHARED COLUMN
+
+@pytest.mark.parametrize("mode", ["full", "binned"])
+def test_shared_windows_are_equal(mode):
+    states = sequence.shared_run(mode)
+    assert set(sequence.shared_windows(states).values()) == {80}
+
+
+@pytest.mark.parametrize("mode, release", [("full", 80), ("binned", 5)])
+def test_shared_reference_released_a_fixed_time_before_each_transfer(mode, release):
+    states = sequence.shared_run(mode)
+    for diode in range(4):
+        name = f"txref{diode}"
+        changes = [cycle for cycle in range(1, len(states)) if states[cycle][name] != states[cycle - 1][name]]
+        rises = [cycle for cycle in changes if states[cycle][name]]
+        for rise in rises:
+            falls = [cycle for cycle in changes if not states[cycle][name] and cycle < rise]
+            assert rise - falls[-1] == release
+
+
+def test_shared_full_mode_opens_one_transfer_switch_of_a_pixel_at_a_time():
+    states = sequence.shared_run("full")
+    for state in states[sequence.PRIME:]:
+        for pixel in (0, 1):
+            assert sum(state[f"tx{4 * pixel + diode}"] for diode in range(4)) <= 1
+
+
+def test_shared_node_held_unless_its_pixel_is_read():
+    states = sequence.shared_run("binned")
+    for state in states:
+        for pixel in (0, 1):
+            if not state[f"sel{pixel}"]:
+                assert state[f"rst{pixel}"] == 1
+
+
+def test_shared_lead_in_too_short_fails():
+    with pytest.raises(ValueError):
+        sequence.shared_run("full", lead_in=50)
