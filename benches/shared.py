@@ -43,11 +43,14 @@ def current(level):
     return level * FULL_SCALE / GAIN * PHOTODIODE_CAP / WINDOW
 
 
-def short_reads(folder, cells, header, mode, light, name):
-    """Reads at 10x (VCM less OUT at each sample) of a short-column run, in slot order."""
+def short_reads(folder, cells, header, mode, light, name, extra=""):
+    """Reads at 10x (VCM less OUT at each sample) of a short-column run, in slot order, with extra lines in the deck."""
     params = {f"iph{line}": f"{current(light.get(line, 0.0)):.6g}" for line in LEVELS}
     run = folder / name
-    channel_bench.simulate(run, "short", shared_deck(f"short_{mode}.sp", cells, header, params))
+    text = shared_deck(f"short_{mode}.sp", cells, header, params)
+    if extra:
+        text = text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
+    channel_bench.simulate(run, "short", text)
     data = measure.table(run / "short.txt", ["time", "out", "vcm"])
     slots = sequence.times(sequence.SCENARIOS[f"shared_{mode}"]())
     expected = sequence.shared_slots(mode, (0, 1))

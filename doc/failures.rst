@@ -560,3 +560,16 @@ offset of pixel 1 at fast moves by 0.0109 mV. Every sigma moves by 0.27% or less
 offset deck of sample 1, with the unused autozero line sources left in and so with other
 breakpoints, read 0.007 mV lower than without them, so a change of the time steps alone moves an
 offset by most of the 0.01 mV tolerance.
+
+Crosstalk through the shared reset in the short column's lead-in
+-----------------------------------------------------------------
+
+The first short-column bench held every photodiode at VRST through its transfer switch and the reset
+until its release, as the reference's photodiodes are held through the idle. In pixel 1, photodiode a
+was released while b, c and d were still held, so their photocurrents (9.2 nA in all) flowed through
+the shared reset and lowered the level at which a was released by 97 uV. The dark photodiode then read
+0.82 mV at 10x, 0.082% of full scale against a limit of 0.1% (``signoff sim
+signoff/ductreadout_shared.toml short --corner tt``, with the node voltages saved). The sequencer
+never holds two signal photodiodes of a pixel at once in full mode, so this was the bench's doing.
+Each photodiode is now reset through its own transfer switch alone, for the 17 cycles of a slot's
+reset, before its release. The same run then gave 0.0022% of full scale.

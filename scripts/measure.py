@@ -339,6 +339,38 @@ def post_offset(folder, scenario="lead"):
     print(f"offset_p0_less_rest_mv = {offsets[0] - sum(offsets[k] for k in range(1, 10)) / 9:.4f}")
 
 
+SHARED_WINDOW_LOSS = 20   # cycles from a photodiode's release to its transfer in the next frame
+
+
+def post_shared_readout(folder):
+    """Each valid binned read of the whole shared channel against gain x mean Iph x (Tframe - 2.0 us) / 410 fF."""
+    data = table(folder / "readout.txt", ["time", "out", "vcm", "sample", "valid", "gain",
+                                          "pixel0", "pixel1", "pixel2", "pixel3"])
+    setup = settings(folder / "readout_setup.txt")
+    missing = [name for name in ("frame_cycles", "vddd", "light", "binned", "power_w") if name not in setup]
+    if missing:
+        raise MeasureError(f"readout_setup.txt has no {', '.join(missing)}")
+    if setup["binned"] != 1:
+        raise MeasureError("the whole shared channel is judged binned")
+    ok, count = 0, 0
+    for entry in reads(data, setup["vddd"] / 2):
+        if not entry["valid"]:
+            continue
+        if entry["pixel"] > 9:
+            raise MeasureError(f"a read of pixel {entry['pixel']}")
+        mean = entry["pixel"] * setup["light"]
+        expected = entry["gain"] * mean * (setup["frame_cycles"] - SHARED_WINDOW_LOSS) * CLOCK / NODE_CAP
+        error = (entry["read"] - expected) / FULL_SCALE[entry["gain"]]
+        print(f"read_p{entry['pixel']}_{entry['gain']}x_mv = {entry['read'] * 1e3:.3f}")
+        print(f"nominal_p{entry['pixel']}_{entry['gain']}x_mv = {expected * 1e3:.3f}")
+        print(f"error_p{entry['pixel']}_{entry['gain']}x_fs_pct = {error * 100:.2f}")
+        ok += abs(error) <= TOLERANCE
+        count += 1
+    print(f"reads = {count}")
+    print(f"reads_ok = {ok}")
+    print(f"power_mw = {setup['power_w'] * 1e3:.4f}")
+
+
 def post_shared_offset(folder, mode="full"):
     """Offset of each photodiode of the short shared column against its reference, referred to the column."""
     data = table(folder / "short.txt", ["time", "out", "vcm"])
@@ -381,7 +413,7 @@ POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_ampl
          "settle": post_settle, "offset": post_offset,
          "offset_frames": lambda folder: post_offset(folder, "frames"),
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
-         "shared_offset": post_shared_offset,
+         "shared_offset": post_shared_offset, "shared_readout": post_shared_readout,
          "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}
 
 

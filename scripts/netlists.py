@@ -149,6 +149,81 @@ def drives(pixels):
     return lines
 
 
+def wrapped(words, width=96):
+    """SPICE continuation lines holding words."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line.rstrip())
+            line = ""
+        line += word + " "
+    return "\n+ ".join(lines + [line.rstrip()])
+
+
+def sequencer_deck():
+    """The shared sequencer's d_cosim instance and bridges, with the clock and inputs of the 3T readout."""
+    inputs = (ROOT / "benches/sequencer.inc").read_text()
+    head = inputs[:inputs.index("aadc [clock")]
+    head = head.replace("* The reset is released at 1 us, and gain10 falls at t_gain.",
+                        "* The reset is released at 1 us, gain10 falls at t_gain, and bin holds the mode.")
+    head = head.replace("venable enable 0 {vddd}", "venable enable 0 {vddd}\nvbin bin 0 {vddd * binned}")
+    outputs = (["dvalid", "dpixel3", "dpixel2", "dpixel1", "dpixel0", "dsample", "dgain", "daz", "drstref", "dselref"]
+               + [f"drst{k}" for k in range(PIXELS - 1, -1, -1)] + [f"dsel{k}" for k in range(PIXELS - 1, -1, -1)]
+               + ["dphotodiode1", "dphotodiode0"] + [f"dtxref{k}" for k in range(PHOTODIODES - 1, -1, -1)]
+               + [f"dtx{k}" for k in range(PIXELS * PHOTODIODES - 1, -1, -1)])
+    controls = (names("rst", PIXELS) + names("sel", PIXELS) + names("tx", PIXELS * PHOTODIODES)
+                + names("txref", PHOTODIODES) + ["rstref", "selref", "az", "gain"])
+    frame = [f"dframe{k}" for k in range(11, -1, -1)]
+    return [head.rstrip("\n"),
+            "aadc [clock reset_n enable gain10 bin] [dclock dreset_n denable dgain10 dbin] to_logic",
+            "aframe [" + " ".join(f"frame{k}" for k in range(11, -1, -1)) + "]",
+            "+ [" + " ".join(frame) + "] to_logic",
+            ".model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2})",
+            "alow low tie_low",
+            ".model tie_low d_pulldown", "",
+            "* SEQUENCER",
+            "* Inputs and outputs are listed most significant bit first, the output ports one after another.",
+            "aseq [" + wrapped(["low"] * 15 + frame + ["dbin", "dgain10", "denable", "dreset_n", "dclock"]) + "]",
+            "+ [" + wrapped(outputs) + "] sequencer",
+            '.model sequencer d_cosim delay=1.62n simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_shared.vvp"]', "",
+            "adac [" + wrapped([f"d{line}" for line in controls]) + "]",
+            "+ [" + wrapped([f"control_{line}" for line in controls]) + "] to_analog",
+            "adac_status [dsample dvalid dpixel0 dpixel1 dpixel2 dpixel3 dphotodiode0 dphotodiode1]",
+            "+ [sample valid pixel0 pixel1 pixel2 pixel3 photodiode0 photodiode1] to_analog",
+            ".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=0.16n t_fall=0.12n)"]
+
+
+def readout_fixture():
+    """The whole shared channel as the readout deck drives it: drivers, photodiodes, references and load."""
+    controls = (names("rst", PIXELS) + names("sel", PIXELS) + names("tx", PIXELS * PHOTODIODES)
+                + names("txref", PHOTODIODES) + ["rstref", "selref", "az", "gain"])
+    count = PIXELS * PHOTODIODES
+    ports = (names("pd", count) + names("pdref", PHOTODIODES) + names("tx", count) + names("txref", PHOTODIODES)
+             + names("rst", PIXELS) + names("sel", PIXELS)
+             + ["rstref", "selref", "az", "gain", "vrst", "vpw", "vcm", "ibias", "out", "vdda", "vddd", "0"])
+    lines = ["* CHANNEL", ".param vpw=1.2", f"xdut {wrapped(ports)} ductreadout_shared", "",
+             "* CONTROL DRIVERS",
+             "* Each control source has the edge of a kit sg13g2_buf_1 and drives its shifter's input through the",
+             "* buffer's output resistance, as in the 3T channel's readout."]
+    lines += [f"rdriver_{line} control_{line} {line} 1.3k" for line in controls]
+    lines += ["", "* PHOTODIODES"]
+    lines += ["* Photodiode X of pixel k takes k times light times 0.7, 0.9, 1.1 or 1.3, so the mean of a pixel's",
+              "* four is k times light."]
+    lines += [f"xdiode{k} pd{k} 0 photodiode iph={{light * {k // PHOTODIODES} * {0.7 + 0.2 * (k % PHOTODIODES):.1f}}}"
+              for k in range(count)]
+    lines += [f"xdioderef{k} pdref{k} 0 photodiode_dark" for k in range(PHOTODIODES)]
+    lines += ["", "* REFERENCES",
+              "vrst_source vrst_source 0 1.55", "rvrst_source vrst_source vrst 1k",
+              "vpw_source vpw_source 0 {vpw}", "rvpw_source vpw_source vpw 10k",
+              "vvcm_source vcm_source 0 1.5", "rvcm_source vcm_source vcm 1k",
+              "ibias_source ibias 0 10u", "ribias_source ibias 0 50meg", "",
+              "* RESET WELL",
+              "* Five pockets of about 3 by 3 um in each of the fourteen shared pixels, until the column is drawn",
+              "xisolation vpw vpw 0 isolbox w=3u l=210u", "",
+              "* OUTPUT LOAD", "xload out 0 cap_cmim w=57.7u l=57.7u"]
+    return lines
+
+
 def write(path, blocks):
     text = "\n".join([HEADER] + [line for block in blocks for line in block + [""]])
     Path(path).write_text(text)
@@ -159,6 +234,8 @@ def main():
     write(ROOT / "spice/ductreadout_shared.sp", [top(PIXELS), channel("channel_shared", "core_shared", PIXELS)])
     write(ROOT / "benches/short_column.inc", [core("core_short", 2), channel("channel_short", "core_short", 2)])
     write(ROOT / "benches/short_channel.inc", [drives(2)])
+    write(ROOT / "benches/sequencer_shared.inc", [sequencer_deck()])
+    write(ROOT / "benches/readout_shared_fixture.inc", [readout_fixture()])
 
 
 if __name__ == "__main__":
