@@ -3,7 +3,7 @@ CONFIG := signoff/ductreadout.toml
 comma := ,
 SCENARIOS := frames lead long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
-LINE_SCENARIOS := lead slot shared_full shared_binned shared_full_slot shared_binned_slot
+LINE_SCENARIOS := lead slot shared_full shared_binned shared_full_slot shared_binned_slot shared_settle
 LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
 .PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow layout twopixel sharedpair rules readout parameters review crossings linearity integration \

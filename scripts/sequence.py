@@ -257,6 +257,18 @@ def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1):
     return states
 
 
+def shared_held(hold):
+    """Slot 0 of a full-mode frame, with pixel 0's and the reference's resets, both transfer switches of
+    photodiode a and the select held, and az low, for hold cycles after the reset turns on, so that OUT
+    steps from the shared signal to the reset level and settles."""
+    states = shared_run("full")[:SHARED_LEAD + RESET_ON + 1]
+    for _ in range(hold):
+        state = dict(states[-1])
+        state.update(rst0=1, rstref=1, tx0=1, txref0=1, az=0, sample=0)
+        states.append(state)
+    return states
+
+
 def shared_windows(states, pixels=(0, 1), lead_in=SHARED_LEAD):
     """Cycles from each photodiode's last release to its transfer in the read frame, by line number."""
     found = {}
@@ -291,6 +303,8 @@ SCENARIOS = {
     # the short shared column, two pixels and the reference, in each mode
     "shared_full": lambda: shared_run("full"),
     "shared_binned": lambda: shared_run("binned"),
+    # slot 0 of the full mode, with the resets and the transfer switch held and az low after the reset
+    "shared_settle": lambda: shared_held(66),
     # the first slot of each, for the ripple runs
     "shared_full_slot": lambda: shared_run("full")[:SHARED_LEAD + SLOT],
     "shared_binned_slot": lambda: shared_run("binned")[:SHARED_LEAD + SLOT],
