@@ -11,8 +11,20 @@ build/rtl/sequencer_tb.vvp: $(SEQUENCER_RTL) tests/rtl/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s sequencer_tb -o $@ $^
 
-.PHONY: rtl sequencer-check
-rtl: build/rtl/sequencer.vvp
+build/rtl/sequencer_shared.vvp: $(SEQUENCER_RTL) rtl/sequencer_shared_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_shared_cosim -o $@ $^
+
+build/rtl/sequencer_shared_tb.vvp: $(SEQUENCER_RTL) tests/rtl/sequencer_shared_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_shared_tb -o $@ $^
+
+.PHONY: rtl sequencer-check sequencer-shared-check
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_shared.vvp
 
 sequencer-check: build/rtl/sequencer_tb.vvp
+	vvp -n $<
+
+# The shared column's bench ends with a non-zero exit on any failure or unknown output.
+sequencer-shared-check: build/rtl/sequencer_shared_tb.vvp
 	vvp -n $<
