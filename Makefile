@@ -6,7 +6,7 @@ CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
 LINE_SCENARIOS := lead slot
 LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
-.PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow layout twopixel rules readout parameters review crossings linearity integration \
+.PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow flow-shared layout twopixel rules readout parameters review crossings linearity integration \
 	curves transfer dark-sweep injection test unit signoff pending clean
 
 all: rtl sizing
@@ -26,9 +26,13 @@ levels: build/gmid/nmos.csv
 	$(PYTHON) sizing/levels.py
 
 # FLOW
-# The sequencer through the kit's OpenROAD flow, into build/flow/
+# The sequencer through the kit's OpenROAD flow, into build/flow/, and the shared
+# column's sequencer into build/flow_shared/
 flow:
 	$(PYTHON) flow/run.py
+
+flow-shared:
+	$(PYTHON) flow/run.py --shared
 
 # LAYOUT
 layout: build/gds/core.gds build/gds/amplifier.gds build/gds/level_shifter.gds build/gds/supply_detector.gds

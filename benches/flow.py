@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "flow"
+SHARED_RUN = ROOT / "build" / "flow_shared"
 CORNERS = ("slow", "fast")
 
 # Violations are the detailed router's DRC errors after its last iteration, the nets that the
@@ -116,14 +117,16 @@ def figures(folder):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", help="read this finished run instead of running the flow")
+    parser.add_argument("--shared", action="store_true", help="run the shared column's sequencer")
     arguments = parser.parse_args()
 
     if arguments.folder is None:
-        result = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py")], cwd=ROOT)
+        command = [sys.executable, str(ROOT / "flow" / "run.py")] + (["--shared"] if arguments.shared else [])
+        result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             print(f"error: the flow script failed with exit code {result.returncode}", file=sys.stderr)
             return 1
-        folder = RUN
+        folder = SHARED_RUN if arguments.shared else RUN
     else:
         folder = Path(arguments.folder)
         if not folder.is_dir():

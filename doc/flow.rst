@@ -143,6 +143,61 @@ Register to register, the slow corner keeps 94.6 ns of setup slack. Hold is clos
 two stages of the enable synchroniser at the fast corner. The detailed router needed five iterations
 (342, 145, 101, 1 and 0 DRC errors).
 
+Shared column's sequencer
+-------------------------
+
+The shared column's sequencer (module ``sequencer_shared`` in rtl/sequencer.sv) runs through the same
+flow with flow/shared.mk, which includes flow/config.mk and changes only the design, its
+constraint file and the floorplan. flow/constraint_shared.sdc is flow/constraint.sdc for
+``current_design sequencer_shared``. ``make flow-shared`` runs ``flow/run.py --shared`` into
+build/flow_shared/, and ``python3 benches/flow.py --shared`` runs it and prints the same figures as
+for the 3T sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - DESIGN_NAME, DESIGN_NICKNAME
+     - sequencer_shared
+     - Own results under build/flow_shared/, so the 3T run is untouched.
+   * - DIE_AREA, CORE_AREA
+     - 260 x 260 um, core 20 to 240 um
+     - Synthesis gives 21,500 um2 of cells, so a 220 um core is filled as the 3T core is, about
+       45% before repair.
+
+Every other setting is that of the 3T sequencer, NUM_CORES = 2 and OR_SEED = 42 included.
+
+From one run of ``/usr/bin/time python3 benches/flow.py --shared``, on 2 threads beside other jobs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - violations
+     - 0
+   * - setup_slack_slow_ns
+     - 76.32 ns
+   * - setup_slack_fast_ns
+     - 78.27 ns
+   * - hold_slack_slow_ns
+     - 0.287 ns
+   * - hold_slack_fast_ns
+     - 0.121 ns
+   * - cells (after synthesis)
+     - 1599
+   * - cells after timing repair and the clock tree
+     - 1691 (161 flip-flops, 44 clock buffers and inverters, 207 repair buffers), plus fill
+   * - utilisation of the core
+     - 48.2%
+   * - run time
+     - 799 s CPU (780.8 s user, 18.2 s system), 552 s wall
+
+The detailed router needed five iterations (742, 241, 274, 27 and 0 DRC errors). The shared
+sequencer is not yet a row of any signoff configuration.
+
 What is not run
 ---------------
 

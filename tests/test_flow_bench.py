@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import shutil
 import subprocess
@@ -146,3 +147,23 @@ def test_command_fails_on_a_garbled_run():
     assert result.returncode != 0
     assert "error" in result.stderr
     assert result.stdout == ""
+
+
+# SHARED COLUMN
+
+def test_shared_option_reads_a_finished_run_alike():
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "flow.py"), "--shared", str(CASES / "good")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split("\n")[:2] == ["violations = 31", "setup_slack_slow_ns = 61.2500"]
+
+
+def test_shared_flow_has_its_own_design_and_folder():
+    spec = importlib.util.spec_from_file_location("run", ROOT / "flow" / "run.py")
+    run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(run)
+    config, work = run.RUNS["shared"]
+    assert work == flow.SHARED_RUN
+    assert run.RUNS["3t"] == (ROOT / "flow" / "config.mk", flow.RUN)
+    assert work != flow.RUN
+    assert "export DESIGN_NAME = sequencer_shared" in config.read_text().splitlines()
