@@ -211,6 +211,8 @@ and make and git, and stops if a tool or the kit is missing.
 | `make sizing`, `make levels` | gm/ID tables and the level check |
 | `make sequencer-check` | the self-checking sequencer testbench in Icarus |
 | `make flow` | the sequencer through the kit's OpenROAD flow at the slow and fast corners, outputs in build/flow/ |
+| `make sequencer-shared-check` | the self-checking testbench of the shared column's sequencer in Icarus, which exits non-zero on any failure |
+| `make flow-shared` | the shared column's sequencer through the same flow, outputs in build/flow_shared/. `python3 benches/flow.py --shared` runs it and prints its figures |
 | `make layout` | draws the core, the amplifier, the level shifter and the supply detector into build/gds/ and writes their pictures in layout/ |
 | `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets sit in two pockets of one isolated well on vpw |
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on every drawn block and fails on any violation |
