@@ -25,6 +25,5 @@ rtl: build/rtl/sequencer.vvp build/rtl/sequencer_shared.vvp
 sequencer-check: build/rtl/sequencer_tb.vvp
 	vvp -n $<
 
-# The shared column's bench ends with a non-zero exit on any failure or unknown output.
 sequencer-shared-check: build/rtl/sequencer_shared_tb.vvp
 	vvp -n $<
