@@ -241,7 +241,7 @@ pair from one extracted shifter. Their first two samples agree with the whole ch
 0.0073 mV of offset and 0.10 dB of rejection.
 
 .. characteristics begin
-.. Typed out by scripts/characteristics.py from the values of the CI run of commit ed57640 (.ci/run in a clean clone).
+.. Typed out by scripts/characteristics.py from the values of the CI run of commit 6851c11 (.ci/run in a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +313,7 @@ pair from one extracted shifter. Their first two samples agree with the whole ch
      - at most 2000 ns
      - 1599
      - 1543
-     - 1620
+     - 1619
      - ns
      - extracted core, amplifier, level shifters and supply detector
    * - Zero-light offset sigma, untrimmed, worst pixel (30 samples)
@@ -367,9 +367,9 @@ pair from one extracted shifter. Their first two samples agree with the whole ch
      - extracted core, amplifier, level shifters and supply detector
    * - Model against transistors, worst of ten 10x reads
      - at most 2 %
-     - 0.537
-     - 0.469
-     - 0.631
+     - 0.555
+     - 0.482
+     - 0.653
      - %
      - model and extracted core, amplifier, level shifters and supply detector
    * - Sequencer testbench failures

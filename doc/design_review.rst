@@ -321,9 +321,9 @@ every bench change below is compared with.
      - serious
      - A budget of 180 CPU minutes for the 3T channel, met by the levers of P1 to P5 with no row,
        corner, sample or figure dropped.
-     - Clean-clone ``.ci/run`` under ``/usr/bin/time`` (README, section Results). The clean-clone run of ed57640 took 260 CPU minutes and 38 minutes
-       of wall time on 8 cores, all five configurations at SIGNOFF PASS. Open: the budget is missed
-       by about 80 minutes, listed as ci_time in signoff/pending.
+     - Clean-clone ``.ci/run`` under ``/usr/bin/time`` (README, section CPU time). The clean-clone
+       run of 6851c11 took 172 CPU minutes and 32 minutes of wall time on 8 cores, all five
+       configurations at SIGNOFF PASS (ed57640 took 260). Met, though not the aim of 150.
    * - D2
      - With VDDA up and VDDD off the shifter's latch floated, the 24 shifters drew 2.4 to 6 mA and
        every line sat at an undefined level.
@@ -398,9 +398,11 @@ every bench change below is compared with.
        within 0.0014% of full scale, gain unchanged). The digital clock failed (design failures,
        section Sequencer clock as a digital source). The model bench runs its readout beside its
        block runs.
-     - Clean-clone CI run and ``make readout`` in a fresh clone (README). The CI run took
-       260 CPU minutes, and ``make readout`` 1323 s in a fresh clone of ed57640 against 12 minutes.
-       Open, listed as ci_time and readout_time in signoff/pending.
+     - Clean-clone CI run and ``make readout`` in a fresh clone (README). The CI run of 6851c11
+       took 172 CPU minutes (ed57640 260), and ``make readout`` 401 s in a fresh clone of 6851c11
+       (ed57640 1323 s), after the second set of levers: a sawtooth clock with trtol 7 and a 50 ns
+       longest step in the readout decks, which also brought the digital clock's stops to their
+       cause (design failures, section Sequencer clock as a digital source). Met.
    * - P6
      - The amplifier's control lines carry 45 to 70 fF, not 25.
      - minor

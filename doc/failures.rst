@@ -547,10 +547,16 @@ and 57 for f18baff. The sums of each bench's run times in that run, with every c
 little above their CPU time), are: readout 67 minutes (three corners), model 49 (two threads a
 corner), the 30 offset samples 36, the reference-dark offset 31, start-up 13, the flow 9, the ten
 rejection samples 9, settle 8, ripple 8, the level shifter's known-state rows 7.5, gain 5 and
-power 3. The 180-minute budget needs about 80 minutes more. The readouts with the sequencer (the
-three of the readout bench and the three of the model bench) are now the largest share, and the
-digital clock was the lever aimed at them. The reference-dark offset still runs a whole flush frame
-of 1000 cycles before its read frame.
+power 3. The 180-minute budget needed about 80 minutes more, and the readouts with the sequencer
+(the three of the readout bench and the three of the model bench) were the largest share.
+
+With the second set of levers in the table (sawtooth clock, trtol 7 and a 50 ns longest step in the
+readout decks, the reference-dark record ended after its last read, ripple from four runs, longer
+steps in settle and start-up), the clean-clone CI run of 6851c11 took 172 CPU minutes (10341 s)
+and 32 minutes of wall time, with all five configurations at SIGNOFF PASS. Against the reference
+run the three readouts' 60 reads moved by at most 0.019% of full scale, the model's error by
+0.022% of full scale and settling by 1 ns. Every other figure of the channel's configuration is
+that of the run of ed57640 to the printed digit.
 
 The cheaper benches were compared with the reference run of 4e37f5f sample by sample. Rejection
 moved by at most 0.14 dB at the corners and 0.24 dB in a sample, gain by 0.003%, power by 0.013%

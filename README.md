@@ -43,7 +43,7 @@ sees at most 0.38 V of reverse bias and leaks about 0.8 fA at 85 C at the top of
 
 ## Results
 
-Every figure below is from one CI run of `.ci/run` in a clean clone of commit ed57640, with an
+Every figure below is from one CI run of `.ci/run` in a clean clone of commit 6851c11, with an
 empty HOME: `signoff run` on signoff/ductreadout.toml, signoff/core.toml, signoff/amplifier.toml,
 signoff/level_shifter.toml and signoff/supply_detector.toml, reports in
 build/signoff/NAME/report.json. All five ended with SIGNOFF PASS. In the channel's configuration
@@ -65,14 +65,14 @@ node and VRST at 1.56 V, the top of VRST's range.
 | gain_10x (gain.gain_10x) | 9.7 to 10.3 | 10.016 | 10.039 | 9.986 | extracted blocks | met |
 | read_noise (noise.read_noise_uv) | at most 300 uV | 153.2 uV | 136.1 uV | 169.5 uV | extracted blocks, estimate from .noise, VRST noise at its limit included | met |
 | dark_drift (dark.drift_mv_s) | at most 2 mV/s at 85 C | 1.826 | 1.861 | 1.810 | extracted core, in the channel's and the core's configurations | met |
-| settling (settle.settle_ns) | at most 2000 ns | 1599 ns | 1543 ns | 1620 ns | extracted blocks | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1599 ns | 1543 ns | 1619 ns | extracted blocks | met |
 | offset_p0 to offset_p9 (offset.offset_pK_mv) | sigma at most 4 mV | worst 0.220 mV (pixel 9), 30 samples | | | extracted core and amplifier, line sources | met |
 | power (power.power_mw) | at most 0.9 mW | 0.691 mW | | | extracted blocks | met |
 | function_typical (readout.pixels_ok) | at least 20 | 20 | | | extracted blocks with the sequencer | met |
 | function (readout.pixels_ok) | at least 20 | 20 | 20 | 20 | extracted blocks with the sequencer | met |
 | stability (stability.phase_margin_deg) | at least 60 deg | 77.80 deg | 80.22 deg | 75.08 deg | extracted core and amplifier | met |
 | startup (startup.startup_us) | at most 10 us | 0.215 us | 0.400 us | 0.215 us | extracted blocks | met |
-| model (model.error_fs_pct) | at most 2% | 0.537% | 0.469% | 0.631% | model against the extracted blocks | met |
+| model (model.error_fs_pct) | at most 2% | 0.555% | 0.482% | 0.653% | model against the extracted blocks | met |
 | logic_bench (logic.bench_failures) | 0 | 0 | | | RTL in Icarus, one run | met |
 | logic_reset (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus, one run | met |
 | flow_violations (flow.violations) | 0 | 0 | | | OpenROAD flow of the sequencer, one run | met |
@@ -115,36 +115,39 @@ sg13g2_stdcell (doc/flow.rst).
 The level shifter was redrawn with a known state without VDDD (see Interface levels), and a
 reference run of the channel's configuration with it and the earlier benches
 (`signoff run signoff/ductreadout.toml` at 4e37f5f, SIGNOFF PASS) holds every figure that the
-cheaper benches are compared with. Against it the CI run of ed57640 moves rejection by at most
-0.14 dB, gain by 0.003%, power by 0.013%, the model's error by 0.004% of full scale, and leaves
-noise, settling, stability, start-up and dark drift unchanged. Each of the ten rejection samples
-moves by at most 0.24 dB (tolerance 0.3 dB). Of the 30 offset samples, 25 agree within the
-0.01 mV tolerance at every pixel and five differ by 0.0109 to 0.0151 mV at their worst pixel,
-every sigma within 0.27%. The ten systematic offsets agree within 0.01 mV at tt and slow, and
-within 0.0109 mV at fast. The same offset deck with only the order of its sources changed moves
-an offset by 0.007 mV, so the misses are at the simulator's own resolution (design failures,
-section Run times of the cheaper benches). They stand in signoff/pending as bench_tolerance.
+cheaper benches are compared with. Against it the CI run of 6851c11 moves rejection by at most
+0.14 dB, gain by 0.003%, power by 0.013%, settling by 1 ns, each of the 60 reads of the three
+readouts by at most 0.019% of full scale and the model's error by 0.022% of full scale, and leaves
+noise, stability, start-up and dark drift unchanged. Each of the ten rejection samples moves by at
+most 0.24 dB (tolerance 0.3 dB). Of the 30 offset samples, 25 agree within the 0.01 mV tolerance at
+every pixel and five differ by 0.0109 to 0.0151 mV at their worst pixel, every sigma within 0.27%.
+The ten systematic offsets agree within 0.01 mV at tt and slow, and within 0.0109 mV at fast. The
+same offset deck with only the order of its sources changed moves an offset by 0.007 mV, so the
+misses are at the simulator's own resolution (design failures, section Run times of the cheaper
+benches). They stand in signoff/pending as bench_tolerance. The offset samples of 6851c11 are
+those of ed57640 to the last printed digit, since their deck did not change.
 
 ## CPU time
 
-The clean-clone CI run of ed57640 took 15605 s of CPU time (260 CPU minutes, user 15508 s and
-system 97 s, as `/usr/bin/time` prints them for the whole `.ci/run`) and 38 minutes of wall time
-on 8 cores. The run of f18baff took 392 CPU minutes. The budget of 180 CPU minutes is missed, and
-the row ci_time stays in signoff/pending with this figure. The three readouts take about 67 of the
-260 minutes, the model bench about 80 (each of its corners runs a readout as well), the 30 offset
-samples 36 and the reference-dark offset 31 (design failures, section Run times of the cheaper
-benches, gives each lever and what it saved).
+The clean-clone CI run of 6851c11 took 10341 s of CPU time (172 CPU minutes, user 10268 s and
+system 73 s, as `/usr/bin/time` prints them for the whole `.ci/run`) and 32 minutes of wall time
+on 8 cores, within the budget of 180 CPU minutes and 40 minutes. The aim of 150 CPU minutes is
+not reached. The run of ed57640 took 260 CPU minutes and that of f18baff 392. The levers that
+brought it down, each measured on one bench at one corner first, are in the design failures,
+section Run times of the cheaper benches. The largest were the readout decks' clock, time-step
+tolerance and longest step (a readout at tt from about 1300 to 515 CPU seconds) and the
+reference-dark record ending after its read frame's last slot.
 
 ## Release
 
-`signoff run --release` was run on each configuration after the clean-clone CI run, in that clone
-of ed57640. signoff/ductreadout.toml ended with SIGNOFF PASS (spec 31 of 31, faults 2 of 2), and
-signoff/core.toml, signoff/amplifier.toml, signoff/level_shifter.toml
-and signoff/supply_detector.toml each ended with SIGNOFF PASS. signoff/pending holds rows that
-signoff does not judge: the missed stretch row dark_drift_stretch with its best figure, ci_time
-(260 CPU minutes against 180), bench_tolerance (five offset samples just past 0.01 mV against the
-reference run), readout_time (the main job's 22 minutes against 12), and the parts of the shared
-four-photodiode pixel, which is not built yet. No release of the IP is cut while they stand.
+`signoff run --release` was run on each configuration after the clean-clone CI run of ed57640, in
+that clone. signoff/ductreadout.toml ended with SIGNOFF PASS (spec 31 of 31, faults 2 of 2), and
+signoff/core.toml, signoff/amplifier.toml, signoff/level_shifter.toml and
+signoff/supply_detector.toml each ended with SIGNOFF PASS. It was not run again on 6851c11, whose
+benches are cheaper but whose cells are those of ed57640. signoff/pending holds rows that signoff
+does not judge: the missed stretch row dark_drift_stretch with its best figure, bench_tolerance
+(five offset samples just past 0.01 mV against the reference run), and the parts of the shared
+four-photodiode pixel that are not built yet. No release of the IP is cut while they stand.
 
 ## Blocks
 
@@ -225,9 +228,9 @@ and make and git, and stops if a tool or the kit is missing.
 
 In a fresh clone a new user first runs `python3 -m pip install -r requirements.txt` and then
 `make readout`, which builds the sequencer and the four layouts that it simulates. In a fresh clone
-of ed57640, with an empty HOME and the release run of the channel beside it on the other cores, it
-took 1323 s of wall time (1259 s of CPU) and read all 20 pixels within 0.614% of full scale. The
-aim of 12 minutes is missed, and stands in signoff/pending as readout_time.
+of 6851c11 with an empty HOME, with one other transistor run beside it, it took 401 s of wall time
+(406 s of CPU) and read all 20 pixels within 0.596% of full scale, within the aim of 12 minutes.
+The fresh clone of ed57640 had taken 1323 s.
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends with SIGNOFF OPEN.
