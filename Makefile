@@ -7,7 +7,7 @@ LINE_SCENARIOS := lead slot shared_full shared_binned shared_full_slot shared_bi
 LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
 .PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow flow-shared layout twopixel sharedpair rules readout parameters review crossings linearity integration \
-	curves transfer dark-sweep injection test unit signoff pending clean
+	curves transfer dark-sweep injection shared-full shared-injection test unit signoff pending clean
 
 all: rtl sizing
 
@@ -183,6 +183,15 @@ integration:
 injection:
 	$(PYTHON) scripts/injection.py --corner $(RECORD_CORNER)
 
+# SHARED COLUMN RECORDS
+# The whole shared column in full mode at every corner, about 45 minutes of one thread a corner, and
+# the collected clamp current into sn and into a dark neighbour at tt.
+shared-full: rtl layout
+	signoff sim review/shared.toml readout_full --corner tt,slow,fast -j 3 > build/shared_full.txt
+
+shared-injection: layout
+	signoff sim review/shared.toml injection --corner tt > build/shared_injection.txt
+
 # DATASHEET CURVES
 # Each curve is drawn from a run made here and is committed with its script. The transfer curve
 # needs the model's parameters of the typical corner, so it stops before the 7-minute readout
@@ -215,6 +224,7 @@ signoff: rtl layout
 	signoff run signoff/amplifier.toml
 	signoff run signoff/level_shifter.toml
 	signoff run signoff/supply_detector.toml
+	signoff run signoff/ductreadout_shared.toml
 
 test: unit pending twopixel sharedpair rules signoff
 

@@ -1,52 +1,12 @@
 ductreadout shared channel with its sequencer, binned: a flush frame, then a 10x and a 1x frame
-.include ../spice/ductreadout_shared.sp
-.include photodiode.sp
-.include readout_shared_fixture.inc
-.include sequencer_shared.inc
-
 * LIGHT
-* Up to 0.87 of 10x full scale for pixel 9 over the 23.0 us window
+* Up to 0.77 of 10x full scale for pixel 9 over the 23.0 us window
 .param light=0.153n
 
 * SEQUENCE
 * The sequencer's lead-in of 100 cycles, a flush frame, a 10x and a 1x frame. gain10 falls inside the
-* 10x frame.
-.param frame_cycles=250 binned=1 t_gain=50u t_stop=87u
+* 10x frame, and power is taken over the 10x frame.
+.param frame_cycles=250 binned=1 t_gain=50u t_stop=87u power_from=37u power_to=61u
 
-* POWER-UP
-* Both supplies ramp up from 0 with RST_N low, because the sequencer's reset state leaves both
-* columns unselected and the operating point of floating columns does not converge.
-vsupply vdda 0 pwl(0 0 0.5u {vdd})
-vdigital vddd 0 pwl(0 0 0.5u {vddd})
-
-.csparam frame_cycles={frame_cycles}
-.csparam t_stop={t_stop}
-.csparam vddd={vddd}
-.csparam light={light}
-.csparam binned={binned}
-
-.control
-set num_threads=1
-save out vcm sample valid gain pixel0 pixel1 pixel2 pixel3 vsupply#branch vdigital#branch vdda vddd
-* ngspice sets trtol to 1 in any deck with XSPICE devices; xtrtol restores its default of 7, the
-* value of every bench without them. The longest step is 50 ns, half a clock period.
-set xtrtol=7
-tran 10n $&t_stop 0 50n
-let analog_current = -vsupply#branch
-let digital_current = -vdigital#branch
-meas tran analog_mean avg analog_current from=37u to=61u
-meas tran digital_mean avg digital_current from=37u to=61u
-meas tran analog_volts avg v(vdda) from=37u to=61u
-meas tran digital_volts avg v(vddd) from=37u to=61u
-linearize out vcm sample valid gain pixel0 pixel1 pixel2 pixel3
-set wr_singlescale
-set wr_vecnames
-wrdata readout.txt out vcm sample valid gain pixel0 pixel1 pixel2 pixel3
-echo "frame_cycles $&frame_cycles" > readout_setup.txt
-echo "vddd $&vddd" >> readout_setup.txt
-echo "light $&light" >> readout_setup.txt
-echo "binned $&binned" >> readout_setup.txt
-let power = analog_volts * analog_mean + digital_volts * digital_mean
-echo "power_w $&power" >> readout_setup.txt
-.endc
+.include readout_shared.inc
 .end

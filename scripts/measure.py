@@ -340,30 +340,36 @@ def post_offset(folder, scenario="lead"):
 
 
 SHARED_WINDOW_LOSS = 20   # cycles from a photodiode's release to its transfer in the next frame
+SHARED_LIGHT = (0.7, 0.9, 1.1, 1.3)   # photodiode X of pixel k takes k x light x this
 
 
 def post_shared_readout(folder):
-    """Each valid binned read of the whole shared channel against gain x mean Iph x (Tframe - 2.0 us) / 410 fF."""
-    data = table(folder / "readout.txt", ["time", "out", "vcm", "sample", "valid", "gain",
-                                          "pixel0", "pixel1", "pixel2", "pixel3"])
+    """Each valid read of the whole shared channel against gain x Iph x (Tframe - 2.0 us) / 410 fF, with the
+    mean photocurrent of a pixel's four photodiodes in binned mode."""
+    data = table(folder / "readout.txt", ["time", "out", "vcm", "sample", "valid", "gain", "pixel0", "pixel1",
+                                          "pixel2", "pixel3", "photodiode0", "photodiode1"])
     setup = settings(folder / "readout_setup.txt")
     missing = [name for name in ("frame_cycles", "vddd", "light", "binned", "power_w") if name not in setup]
     if missing:
         raise MeasureError(f"readout_setup.txt has no {', '.join(missing)}")
-    if setup["binned"] != 1:
-        raise MeasureError("the whole shared channel is judged binned")
+    binned = setup["binned"] == 1
+    threshold = setup["vddd"] / 2
     ok, count = 0, 0
-    for entry in reads(data, setup["vddd"] / 2):
+    for entry in reads(data, threshold):
         if not entry["valid"]:
             continue
         if entry["pixel"] > 9:
             raise MeasureError(f"a read of pixel {entry['pixel']}")
-        mean = entry["pixel"] * setup["light"]
-        expected = entry["gain"] * mean * (setup["frame_cycles"] - SHARED_WINDOW_LOSS) * CLOCK / NODE_CAP
+        diode = sum(int(value_at(data["time"], data[f"photodiode{bit}"], entry["time"]) > threshold) << bit
+                    for bit in range(2))
+        share = 1.0 if binned else SHARED_LIGHT[diode]
+        current = entry["pixel"] * setup["light"] * share
+        expected = entry["gain"] * current * (setup["frame_cycles"] - SHARED_WINDOW_LOSS) * CLOCK / NODE_CAP
         error = (entry["read"] - expected) / FULL_SCALE[entry["gain"]]
-        print(f"read_p{entry['pixel']}_{entry['gain']}x_mv = {entry['read'] * 1e3:.3f}")
-        print(f"nominal_p{entry['pixel']}_{entry['gain']}x_mv = {expected * 1e3:.3f}")
-        print(f"error_p{entry['pixel']}_{entry['gain']}x_fs_pct = {error * 100:.2f}")
+        label = f"p{entry['pixel']}" + ("" if binned else "abcd"[diode])
+        print(f"read_{label}_{entry['gain']}x_mv = {entry['read'] * 1e3:.3f}")
+        print(f"nominal_{label}_{entry['gain']}x_mv = {expected * 1e3:.3f}")
+        print(f"error_{label}_{entry['gain']}x_fs_pct = {error * 100:.2f}")
         ok += abs(error) <= TOLERANCE
         count += 1
     print(f"reads = {count}")

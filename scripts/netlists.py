@@ -200,8 +200,11 @@ def readout_fixture():
     count = PIXELS * PHOTODIODES
     ports = (names("pd", count) + names("pdref", PHOTODIODES) + names("tx", count) + names("txref", PHOTODIODES)
              + names("rst", PIXELS) + names("sel", PIXELS)
-             + ["rstref", "selref", "az", "gain", "vrst", "vpw", "vcm", "ibias", "out", "vdda", "vddd", "0"])
-    lines = ["* CHANNEL", ".param vpw=1.2", f"xdut {wrapped(ports)} ductreadout_shared", "",
+             + ["rstref", "selref", "az", "gain", "vrst", "vpw", "vcm", "ibias", "out", "vdda", "vddd_pin", "0"])
+    lines = ["* CHANNEL",
+             "* VDDD's node is not named vddd: ngspice took that token on this subcircuit call for the parameter",
+             "* vddd and left the channel's VDDD on a node of its own, so every detector held its shifters.",
+             ".param vpw=1.2", f"xdut {wrapped(ports)} ductreadout_shared", "",
              "* CONTROL DRIVERS",
              "* Each control source has the edge of a kit sg13g2_buf_1 and drives its shifter's input through the",
              "* buffer's output resistance, as in the 3T channel's readout."]
