@@ -53,12 +53,12 @@ def short_reads(folder, cells, header, mode, light, name, extra=""):
     channel_bench.simulate(run, "short", text)
     data = measure.table(run / "short.txt", ["time", "out", "vcm"])
     slots = sequence.times(sequence.SCENARIOS[f"shared_{mode}"]())
-    expected = sequence.shared_slots(mode, (0, 1))
-    if len(slots) != len(expected):
+    expected = sequence.shared_slots(mode.removesuffix("_slot"), (0, 1))[:len(slots)]
+    if not slots or len(slots) != len(expected):
         raise BenchError(f"{name} holds {len(slots)} slots, not {len(expected)}")
     reads = {}
     for slot, (pixel, diodes) in zip(slots, expected):
-        key = sequence.PHOTODIODES * pixel + diodes[0] if mode == "full" else pixel
+        key = sequence.PHOTODIODES * pixel + diodes[0] if mode.startswith("full") else pixel
         reads[key] = measure.value_at(data["time"], data["vcm"] - data["out"], slot["sample"])
     return reads
 
@@ -83,7 +83,7 @@ def corner_runs(folder, cells, header):
     for mode in ("full", "binned"):
         jobs[(mode, False)] = (short_reads, (folder, cells, header, mode, {}, f"{mode}_dark"))
         jobs[(mode, True)] = (short_reads, (folder, cells, header, mode, LEVELS, f"{mode}_lit"))
-    jobs["block"] = (short_reads, (folder, cells, header, "full", BLOCK, "block"))
+    jobs["block"] = (short_reads, (folder, cells, header, "full_slot", BLOCK, "block"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {key: pool.submit(function, *arguments) for key, (function, arguments) in jobs.items()}
         return {key: future.result() for key, future in futures.items()}

@@ -443,6 +443,16 @@ Notes on the figures:
 - The stretch row of 0.5 mV/s for the dark drift is not met. It would need a reverse bias of the
   pix junction under about 60 mV over the whole pixel range.
 
+Shared column
+-------------
+
+A second configuration of the IP reads a column of ten shared pixels, four photodiodes each, one
+photodiode at a time or binned (the shared column's notes give its sequence and figures). Its
+crosstalk figure holds for photodiodes above VPW only. An overexposed photodiode falls until its
+transfer diffusion is forward biased into its pocket, and the electrons that it then injects into
+sn or a neighbour are not modelled by the kit. The shared column's notes, section Injection, give
+what a collected share of the clamp current would do to the reads.
+
 Model
 -----
 

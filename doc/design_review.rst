@@ -419,3 +419,69 @@ every bench change below is compared with.
      - minor
      - They keep the 24 shifters and their PWL stimuli, with no sequencer.
      - The CI run's time. Met.
+
+Review of the shared pixel
+--------------------------
+
+The plan of the shared column was reviewed before it was built (findings V1 to V5). The shared
+column is a second configuration, signoff/ductreadout_shared.toml, whose rows are listed in the
+shared column's notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - V1
+     - In full mode reference photodiode X is last reset in slot 36 + X and next transferred in slot X
+       of the next frame, so it integrates the whole idle. At 1 s frames and 85 C the reads of slots
+       0 to 3 come out 1.8 mV low at the column.
+     - serious
+     - Through the idle the reference's reset and its four transfer switches are high, and each
+       reference photodiode is released 80 cycles (full) or 5 (binned) before each transfer.
+     - The shared logic bench checks the release time before every reference transfer (2798
+       transfers, both modes, ``make sequencer-shared-check``), and the planted fault
+       fault_shared_logic (the reference released at the start of the idle) fails it with 7111
+       failures. The short column's benches release the reference in the same way. Open: the
+       long-frame readout of the short column at 85 C was not run, since a frame of 1 s is out of
+       reach of a transient, listed as review_v1_long_frame in signoff/pending.
+   * - V2
+     - After a change of mode the first frame is marked valid with the wrong windows.
+     - serious
+     - The mode is taken at a frame start, and a flush frame with VALID low follows every change.
+     - The shared logic bench changes the mode four times in both directions and counts the flush
+       frames (4 of 4). Met.
+   * - V3
+     - One photodiode shares onto sn at a gain below that of four, so a binned read exceeds the
+       mean of the full-mode reads.
+     - serious
+     - The binned-accuracy row compares the binned read with the mean of the four full-mode reads
+       times 4 (Cpd + Csn) / (4 Cpd + Csn), taken as the ratio of the two share gains, and the model
+       carries one share gain for each mode from a block run with a known charge on one photodiode
+       and on four.
+     - Rows binned_accuracy and model of the shared configuration at every corner. The gains came
+       out at 0.993 and 0.997 (tt), since the selected follower bootstraps its gate. Met at tt in
+       the runs so far; the CI run gives every corner.
+   * - V4
+     - An overexposed photodiode's transfer diffusion injects electrons that sn and the
+       neighbours collect, which the kit does not model, and the plan put the select NMOS in the
+       well.
+     - serious, no model
+     - Each transfer switch in a pocket of its own, separated by NWell on VPW, the select NMOS on
+       the substrate, and a run of the collected current. The datasheet states the crosstalk for
+       photodiodes above VPW only.
+     - DRC and LVS of the two-pixel test cell with every transfer and reset bulk on vpw
+       (``make sharedpair``), and the injection run (``make shared-injection``) recorded in the
+       shared column's notes, section Injection. Met, the injection unmodelled as stated.
+   * - V5
+     - A full-mode readout of the whole column takes about 80 minutes on one thread, too long for
+       CI.
+     - serious
+     - In CI the whole channel runs binned at tt with its sequencer, full mode and the offsets run
+       on a short column from stimuli, and ``make shared-full`` records the whole column in full
+       mode at every corner.
+     - The CI run's time and the full-mode record, in the README and the shared column's notes.

@@ -579,3 +579,16 @@ signoff/ductreadout_shared.toml short --corner tt``, with the node voltages save
 never holds two signal photodiodes of a pixel at once in full mode, so this was the bench's doing.
 Each photodiode is now reset through its own transfer switch alone, for the 17 cycles of a slot's
 reset, before its release. The same run then gave 0.0022% of full scale.
+
+Shared channel's VDDD on a node of its own
+------------------------------------------
+
+The first whole shared channel drew 1.15 mA from VDDA, against 0.21 mA for the short column and
+the 3T channel. Every supply detector held its shifters, because its VDDD gate sat at 0 V while the
+bench's VDDD was at 1.2 V. The run's log listed a node named {vddd}: on the long subcircuit call of
+the shared channel, ngspice had taken the token vddd (a node, and also the corner's parameter
+vddd) for the parameter, and connected the channel's VDDD port to a node of that name. The 3T
+channel's call, with the same token, was not affected. A deck with the same call connected VDDD
+correctly until one more .param line was added after it. The bench's VDDD node is now vddd_pin,
+and a run of the first 6 us drew 0.21 mA from VDDA (``signoff sim signoff/ductreadout_shared.toml
+readout --corner tt`` with t_stop at 6 us).
