@@ -55,7 +55,7 @@ signoff/pending. The figure is from the schematic with the drawn geometry typed 
 The fourth attempt changed the bias, not the shape. Every reset NMOS now sits in one isolated
 p-well (nBuLay under an NWell ring), and the well and its ring are both tied to VPW at 1.2 V, so the
 pix junction sees at most 0.37 V of reverse bias over the pixel range and VPW's tolerance. The pix
-diffusion went back to the kit's default (0.102 pm2, 1.28 um), since the cut corners gave little.
+diffusion went back to the kit's default (0.102 um2, 1.28 um), since the cut corners gave little.
 The dark bench, run as ``signoff sim signoff/ductreadout.toml dark`` at each corner, now takes
 the worst of the pixel at 1.22 V and at VRST and of VPW at 1.18 V and 1.22 V:
 

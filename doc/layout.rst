@@ -100,7 +100,7 @@ pocket lies within 1 um of its tap (LU.b asks for 20 um).
 
 The reset's pix side is the smallest contacted diffusion, 0.3 um wide and 0.34 um long, with its
 two far corners cut 0.04 um at 45 degrees (the contact keeps its 0.07 um enclosure). Magic
-extracts it as 0.1004 pm2 and 1.23 um, against the kit default of 0.102 pm2 and 1.28 um that the
+extracts it as 0.1004 um2 and 1.23 um, against the kit default of 0.102 um2 and 1.28 um that the
 schematic uses. Most of the junction's leakage goes with its perimeter, so the cut lowers the dark
 drift by about 3% (design failures, section Dark drift at the top of VRST's range). Nothing else is drawn on pix but the follower's gate and the wire between them.
 
@@ -204,8 +204,8 @@ inside one NWell ring over nBuLay, both on vpw, and are parted by NWell strips 0
 every transfer switch has a pocket of its own. Every pocket holds the 3T reset's drawing with its
 own p-tap 0.3 um beside the left diffusion. The left diffusion is on sn in all five pockets, and the
 right one is the smallest contacted diffusion: pdX in a transfer pocket and vrst in the reset's.
-Every pdX therefore has the junction of the 3T pixel's pix (0.1004 pm2, 1.23 um), and every sn
-diffusion is 0.102 pm2 with 1.28 um of perimeter.
+Every pdX therefore has the junction of the 3T pixel's pix (0.1004 um2, 1.23 um), and every sn
+diffusion is 0.102 um2 with 1.28 um of perimeter.
 
 sn runs on Metal1 over the left contacts of its five pockets, steps up to Metal2 in the NWell above
 the reset and crosses to the follower's gate strap. The follower and select are drawn as in the 3T

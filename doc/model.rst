@@ -183,3 +183,17 @@ longest useful 10x integration is therefore set by the dark drift, not by the li
 
    Dark and lit reads at 10x over the integration time at 27 C and 85 C, from the model with the
    parameter file of the tt model run, made by ``make integration``.
+
+Shared column
+-------------
+
+model/ductreadout.py holds the shared column as SharedColumn. A photodiode's own drop is its
+charge over its capacitance, and sn takes a share of it: one share gain for a full-mode read and
+another for a binned read of four photodiodes, whose drops are averaged. The read is the chain
+gain from sn to OUT times sn's drop. The short-column bench (benches/shared.py) takes the two share
+gains and the photodiode's capacitance from a block run of one shared pixel with a known charge of
+20 fC on one photodiode and on four, and the chain gain from a read of slot 0 with half of full
+scale on photodiode a of pixel 0. The model is then held to the short column's other full-mode
+reads and both binned reads at 10x by the shared configuration's row model (at most 2% of full
+scale, the project's own limit). The ratio of the two share gains is the 4 (Cpd + Csn) / (4 Cpd +
+Csn) of the binned-accuracy row.

@@ -100,7 +100,37 @@ FIGURES
 Injection
 ---------
 
-INJECTION
+The kit has no model of the electrons that an overexposed photodiode injects once its transfer
+diffusion is forward biased into its pocket, so a run outside CI shows what a collected share of
+its 20 nA clamp current would do (``make shared-injection``, ``signoff sim review/shared.toml
+injection --corner tt``, short column in full mode, schematic pixels with the extracted amplifier).
+The current into sn flows from the select to the clamp of pixel 0's first read, 0.3 us while sn
+floats. The neighbour's share over a 1 s frame is given as a photocurrent of the same charge over
+the bench's 8 us window on photodiode b of pixel 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Collected share
+     - Where
+     - Change of the read at 10x
+   * - 1% (0.2 nA)
+     - sn, while it floats
+     - 1.35 mV, 0.135% of full scale
+   * - 10% (2 nA)
+     - sn, while it floats
+     - 13.5 mV, 1.35% of full scale
+   * - 1e-6 (20 fA for 1 s)
+     - a dark neighbour's photodiode
+     - 494 mV, 49% of full scale
+   * - 1e-4 (2 pA for 1 s)
+     - a dark neighbour's photodiode
+     - 1495 mV, beyond full scale
+
+The crosstalk row's 0.1% of full scale is therefore used up by 0.7% of the clamp current reaching
+sn during its float, and a dark neighbour over a 1 s frame may collect only about 2e-9 of it to
+stay within 0.1% of full scale. Both depend on the pockets and on the drawn column, which the kit
+cannot judge, so the datasheet states the crosstalk for photodiodes above VPW only.
 
 What is not modelled
 --------------------

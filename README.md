@@ -161,6 +161,10 @@ four-photodiode pixel that are not built yet. No release of the IP is cut while 
 | core | spice/core.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
 | ductreadout | spice/ductreadout.sp | pd0..pd9 pdref rst0..rst9 sel0..sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss |
 | sequencer | rtl/sequencer.sv | clk rst_n enable gain10 frame_cycles[31:0], sel[9:0] rst_pix[9:0] sel_ref rst_ref az gain sample pixel[3:0] valid |
+| shared_pixel | spice/shared_pixel.sp | pda pdb pdc pdd txa txb txc txd rst sel col vrst vpw vss |
+| core_shared | spice/core_shared.sp | pd0..pd39 pdref0..pdref3 tx0..tx39 txref0..txref3 rst0..rst9 sel0..sel9 rstref selref colsig colref vrst vpw ibias vbp vbpc vdda vss |
+| ductreadout_shared | spice/ductreadout_shared.sp | pd0..pd39 pdref0..pdref3 tx0..tx39 txref0..txref3 rst0..rst9 sel0..sel9 rstref selref az gain vrst vpw vcm ibias out vdda vddd vss |
+| sequencer_shared | rtl/sequencer.sv | the sequencer's ports, bin, tx[39:0] tx_ref[3:0] photodiode[1:0] |
 
 The sizes come from gm/ID tables that `make sizing` sweeps from the kit's hv devices at the three
 corners (sizing/gmid.py, written to build/gmid/). `make levels` checks the reset headroom and the
@@ -247,5 +251,6 @@ run ends with SIGNOFF OPEN.
 - doc/layout.rst: floor plans of the core, the amplifier and the level shifter, the reset well's pockets, the extracted couplings of the amplifier, and the checks of every drawn block
 - doc/flow.rst: the sequencer's OpenROAD flow, its settings and its figures
 - doc/datasheet.rst: the channel's datasheet for a chip integrator
+- doc/shared.rst: the shared column of four-photodiode pixels, its read sequence in both modes, its figures and what is not modelled
 - doc/model.rst: the channel model, its parameters and block runs, and its long records
 - doc/curves.rst: the datasheet curves, with the runs that made them
