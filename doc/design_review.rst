@@ -484,4 +484,8 @@ shared column's notes.
      - In CI the whole channel runs binned at tt with its sequencer, full mode and the offsets run
        on a short column from stimuli, and ``make shared-full`` records the whole column in full
        mode at every corner.
-     - The CI run's time and the full-mode record, in the README and the shared column's notes.
+     - The clean-clone CI run of 6bec11b took 44 minutes, the shared column about 69 CPU minutes of
+       it against 60, listed as ci_time_shared in signoff/pending. Three binned frames in one run
+       took 17 minutes, so the whole channel's 10x and 1x frames run apart, about 14 minutes each.
+       ``make shared-full`` read all 40 photodiodes within 10% of full scale at tt and fast (shared
+       column's notes, section Full mode on the whole column).

@@ -592,3 +592,14 @@ channel's call, with the same token, was not affected. A deck with the same call
 correctly until one more .param line was added after it. The bench's VDDD node is now vddd_pin,
 and a run of the first 6 us drew 0.21 mA from VDDA (``signoff sim signoff/ductreadout_shared.toml
 readout --corner tt`` with t_stop at 6 us).
+
+Whole shared channel past 15 minutes a run
+------------------------------------------
+
+The first binned readout of the whole shared channel ran the sequencer's lead-in, a flush frame, a
+10x frame and a 1x frame in one transient of 87 us. It took 1026 CPU seconds at tt (``signoff sim
+signoff/ductreadout_shared.toml readout --corner tt``), over the 15 minutes that a single run may
+take. The channel holds about 1030 transistors, 748 of them in the 68 level shifters, so each time
+point costs about twice that of the 3T channel. The 10x and the 1x frame now run apart, each after
+the lead-in and a flush frame (62 us), and the 1x run took 831 CPU seconds with three other runs
+beside it.

@@ -95,7 +95,140 @@ sequencer.
 Figures
 -------
 
-FIGURES
+The figures below are from the clean-clone CI run of 6bec11b (``signoff run
+signoff/ductreadout_shared.toml``, report in build/signoff/ductreadout_shared/). The shared pixel,
+its column and the short column are schematics with wire-load estimates, and the amplifier, the
+level shifters and their detectors are extracted. The short column (two shared pixels and the
+reference) is driven from line sources with the extracted level shifter's levels, edges and output
+resistance. Limits are the specification's where a row of the 3T channel applies, and the project's
+own for function, binned accuracy, crosstalk and the model. The corners are the channel's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run
+   * - function_binned_typical, function_binned_1x_typical
+     - 10 of 10 reads within 10% of full scale
+     - 10 at 10x, 10 at 1x
+     -
+     -
+     - whole channel with its sequencer, binned, a flush frame then a 10x or a 1x frame
+   * - power
+     - at most 0.9 mW
+     - 0.706 mW
+     -
+     -
+     - whole channel, over the binned 10x frame
+   * - function_short
+     - 6 of 6 reads within 10% of full scale
+     - 6
+     - 6
+     - 6
+     - short column, four full-mode reads and two binned
+   * - crosstalk
+     - at most 0.1% of full scale
+     - 0.0022%
+     - 0.0024%
+     - 0.0018%
+     - short column, full mode
+   * - binned_accuracy
+     - at most 1% of full scale
+     - 0.0061%
+     - 0.0095%
+     - 0.0136%
+     - short column, both modes
+   * - dark_drift at 85 C
+     - at most 2 mV/s
+     - 1.938
+     - 1.976
+     - 1.920
+     - one shared pixel, photodiode held at 1.22 and 1.56 V
+   * - rejection_full
+     - at least 34 dB
+     - 64.50 dB
+     - 67.25 dB
+     - 62.67 dB
+     - short column, slot 0, four ripple phases
+   * - rejection_binned
+     - at least 34 dB
+     - 51.75 dB
+     - 52.11 dB
+     - 51.30 dB
+     - short column, slot 0, four ripple phases
+   * - settling
+     - at most 2000 ns
+     - 1583 ns
+     - 1528 ns
+     - 1603 ns
+     - short column, full-scale step into 5 pF
+   * - offset_p0a to offset_p1d
+     - sigma at most 4 mV
+     - 0.240 to 0.276 mV
+     -
+     -
+     - short column, 30 mismatch samples, full mode
+   * - model
+     - at most 2% of full scale
+     - 0.0096%
+     - 0.0089%
+     - 0.0117%
+     - model against the short column at 10x
+   * - logic_bench, logic_reset
+     - 0
+     - 0, 0
+     -
+     -
+     - shared sequencer testbench in Icarus
+   * - flow_violations, setup and hold slack
+     - 0 violations, slack at least 0 ns
+     - 0; setup 76.32 ns (slow), 78.27 ns (fast); hold 0.287 ns (slow), 0.121 ns (fast)
+     -
+     -
+     - OpenROAD flow of the shared sequencer, 5% derate
+
+The planted fault fault_shared_logic (the reference's transfer switches released at the start of
+the idle) fails logic_bench in the same run.
+
+The block runs of the short-column bench give share gains of 0.9928 for one photodiode and 0.9973
+for four at tt (0.9926 and 0.9969 at fast), a photodiode capacitance of 410.3 fF and an effective
+sn of 2.97 fF. The binned-accuracy ratio 4 (Cpd + Csn) / (4 Cpd + Csn) is therefore 1.0045.
+
+Full mode on the whole column
+-----------------------------
+
+``make shared-full`` reads the whole column in full mode with its sequencer, a flush frame and a
+10x frame of 1000 cycles, photodiode X of pixel k lit with k times 0.7 to 1.3 of 0.0311 nA, at each
+corner, outside CI (``signoff sim review/shared.toml readout_full``). It was run from the working
+tree of e9eddba, whose benches, cells and sequencer are those of 6bec11b, three corners side by
+side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reads within 10% of full scale
+     - Error range, share of 10x full scale
+     - Power over the 10x frame
+   * - tt
+     - 40 of 40
+     - -0.57% to +0.04%
+     - 0.703 mW
+   * - fast
+     - 40 of 40
+     - -0.77% to -0.02%
+     - 0.769 mW
+   * - slow
+     - SLOWRESULT
+     -
+     -
+
+The error grows with the photocurrent, as in the 3T channel's readout. The run
+takes about an hour of one thread at tt.
 
 Injection
 ---------

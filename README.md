@@ -127,16 +127,54 @@ misses are at the simulator's own resolution (design failures, section Run times
 benches). They stand in signoff/pending as bench_tolerance. The offset samples of 6851c11 are
 those of ed57640 to the last printed digit, since their deck did not change.
 
+The clean-clone CI run of 6bec11b, which adds the shared column, gave every figure of these five
+configurations again to the printed digit.
+
+### Shared column
+
+The shared column (doc/shared.rst) is a second configuration, signoff/ductreadout_shared.toml, with
+limits in signoff/ductreadout_shared.limits.toml: the channel's corners, the specification's limits
+wherever a row of the 3T channel applies, and the project's own for function, crosstalk, binned
+accuracy and the model. Its shared pixel and column are schematics with wire-load estimates, and the
+amplifier, the level shifters and their detectors are extracted. From the clean-clone CI run of
+6bec11b, which ended with SIGNOFF PASS on all six configurations:
+
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| function_binned_typical, function_binned_1x_typical (readout.reads_ok, readout_1x.reads_ok) | 10 of 10 reads | 10 at 10x, 10 at 1x | | | whole channel with its sequencer, binned | met |
+| power (readout.power_mw) | at most 0.9 mW | 0.706 mW | | | whole channel, binned | met |
+| function_short (short.reads_ok) | 6 of 6 reads | 6 | 6 | 6 | short column, both modes | met |
+| crosstalk (short.crosstalk_fs_pct) | at most 0.1% | 0.0022% | 0.0024% | 0.0018% | short column, full mode | met |
+| binned_accuracy (short.binned_error_fs_pct) | at most 1% | 0.0061% | 0.0095% | 0.0136% | short column | met |
+| dark_drift (dark.drift_mv_s) at 85 C | at most 2 mV/s | 1.938 | 1.976 | 1.920 | shared pixel | met |
+| rejection_full, rejection_binned | at least 34 dB | 64.50, 51.75 dB | 67.25, 52.11 dB | 62.67, 51.30 dB | short column | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1583 ns | 1528 ns | 1603 ns | short column | met |
+| offset_p0a to offset_p1d (offset.offset_pKX_mv) | sigma at most 4 mV | worst 0.276 mV (pixel 1, a), 30 samples | | | short column | met |
+| model (short.model_error_fs_pct) | at most 2% | 0.0096% | 0.0089% | 0.0117% | model against the short column | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | shared sequencer in Icarus | met |
+| flow_violations, flow setup and hold slack | 0, at least 0 ns | 0; setup 76.32 ns (slow), 78.27 ns (fast); hold 0.287 ns (slow), 0.121 ns (fast) | | | OpenROAD flow of the shared sequencer | met |
+
+The planted fault fault_shared_logic (the reference's transfer switches released at the start of
+the idle) fails logic_bench. The two-shared-pixel test cell passes the kit's DRC and LVS with every
+transfer and reset bulk on vpw (`make sharedpair`).
+
 ## CPU time
 
 The clean-clone CI run of 6851c11 took 10341 s of CPU time (172 CPU minutes, user 10268 s and
 system 73 s, as `/usr/bin/time` prints them for the whole `.ci/run`) and 32 minutes of wall time
-on 8 cores, within the budget of 180 CPU minutes and 40 minutes. The aim of 150 CPU minutes is
-not reached. The run of ed57640 took 260 CPU minutes and that of f18baff 392. The levers that
-brought it down, each measured on one bench at one corner first, are in the design failures,
+on 8 cores, within the 3T channel's budget of 180 CPU minutes and 40 minutes. The aim of 150 CPU
+minutes is not reached. The run of ed57640 took 260 CPU minutes and that of f18baff 392. The levers
+that brought it down, each measured on one bench at one corner first, are in the design failures,
 section Run times of the cheaper benches. The largest were the readout decks' clock, time-step
 tolerance and longest step (a readout at tt from about 1300 to 515 CPU seconds) and the
 reference-dark record ending after its read frame's last slot.
+
+The clean-clone CI run of 6bec11b, with the shared column's configuration and its pixel pair added,
+took 14481 s (241 CPU minutes, user 14366 s and system 115 s) and 44 minutes of wall time, with one
+transistor run of the full-mode record beside it. Its 3T part gave the figures of 6851c11 again, so
+the shared column took about 69 CPU minutes against its budget of 60. Measured at tt with other runs
+beside it, the binned 1x readout took 831 CPU seconds and the shared sequencer's flow 799, and the 10x readout is
+the same length as the 1x. The miss stands in signoff/pending as ci_time_shared.
 
 ## Release
 
