@@ -40,10 +40,11 @@ Shared pixel
      - substrate
      - its source at VSS would forward bias a pocket at VPW by 1.2 V
 
-Each photodiode integrates with its transfer switch off, gate at VSS, so its dark drift is that of
-the 3T pixel node. sn is held at VRST by its reset except in the first four cycles of its own reads.
-The follower's gate is bootstrapped by its source while the pixel is selected, so sn shares a
-photodiode's charge at a gain of 0.993, not the 0.972 that a node of 12 fF would give.
+Each photodiode integrates with its transfer switch off, gate at VSS, so its dark drift is close to
+that of the 3T pixel node (1.98 mV/s at worst against 1.86). sn is held at VRST by its reset except
+in the first four cycles of its own reads. The share gain of one photodiode came out at 0.993 (sn of
+3.0 fF), not the 0.972 that a node of 12 fF would give, because the selected follower's source
+follows its gate and hides most of its gate capacitance.
 
 Column and channel
 ------------------

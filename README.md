@@ -184,8 +184,11 @@ signoff/core.toml, signoff/amplifier.toml, signoff/level_shifter.toml and
 signoff/supply_detector.toml each ended with SIGNOFF PASS. It was not run again on 6851c11, whose
 benches are cheaper but whose cells are those of ed57640. signoff/pending holds rows that signoff
 does not judge: the missed stretch row dark_drift_stretch with its best figure, bench_tolerance
-(five offset samples just past 0.01 mV against the reference run), and the parts of the shared
-four-photodiode pixel that are not built yet. No release of the IP is cut while they stand.
+(five offset samples just past 0.01 mV against the reference run), and the shared column's open
+items: its CPU time (ci_time_shared), the design review's long-frame run of V1, its controls as a
+second module rather than a parameter of the sequencer, and the drawn shared column. signoff run
+--release was not run on signoff/ductreadout_shared.toml. No release of the IP is cut while these
+stand.
 
 ## Blocks
 
