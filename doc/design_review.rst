@@ -488,4 +488,5 @@ shared column's notes.
        it against 60, listed as ci_time_shared in signoff/pending. Three binned frames in one run
        took 17 minutes, so the whole channel's 10x and 1x frames run apart, about 14 minutes each.
        ``make shared-full`` read all 40 photodiodes within 10% of full scale at tt and fast (shared
-       column's notes, section Full mode on the whole column).
+       column's notes, section Full mode on the whole column). Open: its slow run reached its
+       120-minute time-out, listed as shared_full_slow in signoff/pending.

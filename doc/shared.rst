@@ -224,12 +224,13 @@ side:
      - -0.77% to -0.02%
      - 0.769 mW
    * - slow
-     - SLOWRESULT
+     - not finished: the run reached the bench's time-out of 120 minutes of wall time
      -
      -
 
-The error grows with the photocurrent, as in the 3T channel's readout. The run
-takes about an hour of one thread at tt.
+The error grows with the photocurrent, as in the 3T channel's readout. The three runs took 12980 CPU
+seconds in all. The slow corner needs more than two hours of one thread, so the bench's time-out is
+now 240 minutes, and the slow record stands open in signoff/pending as shared_full_slow.
 
 Injection
 ---------
