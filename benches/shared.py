@@ -52,15 +52,8 @@ def short_reads(folder, cells, header, mode, light, name, extra=""):
         text = text.replace("\n.control\n", f"\n{extra}\n.control\n", 1)
     channel_bench.simulate(run, "short", text)
     data = measure.table(run / "short.txt", ["time", "out", "vcm"])
-    slots = sequence.times(sequence.SCENARIOS[f"shared_{mode}"]())
-    expected = sequence.shared_slots(mode.removesuffix("_slot"), (0, 1))[:len(slots)]
-    if not slots or len(slots) != len(expected):
-        raise BenchError(f"{name} holds {len(slots)} slots, not {len(expected)}")
-    reads = {}
-    for slot, (pixel, diodes) in zip(slots, expected):
-        key = sequence.PHOTODIODES * pixel + diodes[0] if mode.startswith("full") else pixel
-        reads[key] = measure.value_at(data["time"], data["vcm"] - data["out"], slot["sample"])
-    return reads
+    return {sequence.PHOTODIODES * pixel + diodes[0] if mode.startswith("full") else pixel: read
+            for pixel, diodes, read in measure.shared_reads(data, mode)}
 
 
 def share_gains(folder, cells, header):

@@ -377,16 +377,25 @@ def post_shared_readout(folder):
     print(f"power_mw = {setup['power_w'] * 1e3:.4f}")
 
 
+def shared_reads(data, scenario):
+    """VCM less OUT at each sample of a short shared-column record, with each slot's pixel and photodiodes.
+
+    A scenario ending in _slot holds the first slot of its mode alone.
+    """
+    mode = scenario.removesuffix("_slot")
+    slots = sequence.times(sequence.SCENARIOS[f"shared_{scenario}"]())
+    expected = sequence.shared_slots(mode, (0, 1))[:1 if scenario.endswith("_slot") else None]
+    if len(slots) != len(expected):
+        raise MeasureError(f"the record holds {len(slots)} slots, not {len(expected)}")
+    return [(pixel, diodes, value_at(data["time"], data["vcm"], slot["sample"])
+             - value_at(data["time"], data["out"], slot["sample"]))
+            for slot, (pixel, diodes) in zip(slots, expected)]
+
+
 def post_shared_offset(folder, mode="full"):
     """Offset of each photodiode of the short shared column against its reference, referred to the column."""
     data = table(folder / "short.txt", ["time", "out", "vcm"])
-    states = sequence.SCENARIOS[f"shared_{mode}"]()
-    slots = sequence.times(states)
-    expected = sequence.shared_slots(mode, (0, 1))
-    if len(slots) != len(expected):
-        raise MeasureError(f"the record holds {len(slots)} slots, not {len(expected)}")
-    for slot, (pixel, diodes) in zip(slots, expected):
-        read = value_at(data["time"], data["vcm"], slot["sample"]) - value_at(data["time"], data["out"], slot["sample"])
+    for pixel, diodes, read in shared_reads(data, mode):
         label = "abcd"[diodes[0]] if mode == "full" else ""
         print(f"offset_p{pixel}{label}_mv = {read / 10 * 1e3:.4f}")
 
