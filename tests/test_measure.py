@@ -427,3 +427,69 @@ def test_shared_offsets_fail_on_a_missing_column(tmp_path):
     (tmp_path / "short.txt").write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.post_shared_offset(tmp_path)
+
+
+def test_shared_reads_of_the_first_slot_alone(tmp_path):
+    shared_record(tmp_path, [2.0, -1.0])
+    data = measure.table(tmp_path / "short.txt", ["time", "out", "vcm"])
+    reads = measure.shared_reads(data, "full_slot")
+    assert [(pixel, diodes) for pixel, diodes, _ in reads] == [(0, [0])]
+    assert reads[0][2] == pytest.approx(20e-3, abs=1e-7)
+
+
+# WHOLE SHARED CHANNEL
+
+def shared_readout_case(folder, binned, reads_v, drop=None):
+    """A record with one valid sample per read: (pixel, photodiode, gain, VCM less OUT in V)."""
+    time = np.arange(0, 2e-6 * (len(reads_v) + 1), 10e-9)
+    columns = {name: np.zeros_like(time) for name in ("sample", "valid", "gain", "pixel0", "pixel1", "pixel2",
+                                                       "pixel3", "photodiode0", "photodiode1")}
+    columns["vcm"] = np.full_like(time, 1.5)
+    columns["out"] = np.full_like(time, 1.5)
+    columns["valid"][:] = 1.2
+    for index, (pixel, diode, gain, read) in enumerate(reads_v):
+        window = (time >= (index + 0.5) * 2e-6) & (time < (index + 1.5) * 2e-6)
+        for bit in range(4):
+            columns[f"pixel{bit}"][window] = 1.2 * ((pixel >> bit) & 1)
+        for bit in range(2):
+            columns[f"photodiode{bit}"][window] = 1.2 * ((diode >> bit) & 1)
+        columns["gain"][window] = 1.2 if gain == 10 else 0.0
+        columns["out"][window] = 1.5 - read
+        columns["sample"][(time >= (index + 1) * 2e-6) & (time < (index + 1) * 2e-6 + 100e-9)] = 1.2
+    names = ["time", "out", "vcm", "sample", "valid", "gain", "pixel0", "pixel1", "pixel2", "pixel3",
+             "photodiode0", "photodiode1"]
+    lines = [" ".join(names)] + [" ".join(f"{(time if name == 'time' else columns[name])[k]:.9g}" for name in names)
+                                 for k in range(len(time))]
+    (folder / "readout.txt").write_text("\n".join(lines) + "\n")
+    setup = {"frame_cycles": 250, "vddd": 1.2, "light": 1e-9, "binned": int(binned), "power_w": 7e-4}
+    (folder / "readout_setup.txt").write_text("".join(f"{k} {v}\n" for k, v in setup.items() if k != drop))
+
+
+def test_shared_readout_against_its_nominal(tmp_path, capsys):
+    # pixel 2 binned: 10 x 2 nA x 23 us / 410 fF = 1.122 V, read 2% of full scale low; pixel 1 at 1x on
+    # 0.3 V full scale, 1 nA: 56.1 mV, read exact
+    nominal_2 = 10 * 2e-9 * 23e-6 / 410e-15
+    shared_readout_case(tmp_path, True, [(2, 0, 10, nominal_2 - 0.02), (1, 0, 1, 1e-9 * 23e-6 / 410e-15)])
+    measure.post_shared_readout(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["nominal_p2_10x_mv"]) == pytest.approx(nominal_2 * 1e3, abs=1e-3)
+    assert float(printed["error_p2_10x_fs_pct"]) == pytest.approx(-2.0, abs=0.01)
+    assert float(printed["error_p1_1x_fs_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert printed["reads"] == "2" and printed["reads_ok"] == "2"
+    assert float(printed["power_mw"]) == pytest.approx(0.7)
+
+
+def test_shared_readout_takes_each_photodiodes_light_in_full_mode(tmp_path, capsys):
+    # photodiode d of pixel 3 takes 1.3 x 3 x 1 nA; a read of photodiode a's level misses by 0.6 x 3 nA
+    level_d = 10 * 3.9e-9 * 23e-6 / 410e-15
+    shared_readout_case(tmp_path, False, [(3, 3, 10, level_d / 10), (3, 0, 10, level_d / 10)])
+    measure.post_shared_readout(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["nominal_p3d_10x_mv"]) == pytest.approx(level_d * 1e3, rel=1e-6)
+    assert float(printed["nominal_p3a_10x_mv"]) == pytest.approx(level_d * 0.7 / 1.3 * 1e3, rel=1e-6)
+
+
+def test_shared_readout_fails_without_its_power(tmp_path):
+    shared_readout_case(tmp_path, True, [(1, 0, 10, 0.05)], drop="power_w")
+    with pytest.raises(measure.MeasureError, match="power_w"):
+        measure.post_shared_readout(tmp_path)
