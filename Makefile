@@ -3,11 +3,11 @@ CONFIG := signoff/ductreadout.toml
 comma := ,
 SCENARIOS := frames lead long single slot settle quiet
 CONTROLS := $(SCENARIOS:%=benches/controls_%.inc)
-LINE_SCENARIOS := lead slot shared_full shared_binned shared_full_slot shared_binned_slot shared_settle
+LINE_SCENARIOS := lead slot shared_full shared_binned shared_full_slot shared_binned_slot shared_settle shared_long
 LINES := $(LINE_SCENARIOS:%=benches/lines_%.inc)
 
 .PHONY: all sizing levels controls shifter-output lead-check both-ways rtl flow flow-shared layout twopixel sharedpair rules readout parameters review crossings linearity integration \
-	curves transfer dark-sweep injection shared-full shared-injection test unit signoff pending clean
+	curves transfer dark-sweep injection shared-full shared-injection shared-long test unit signoff pending clean
 
 all: rtl sizing
 
@@ -191,6 +191,9 @@ shared-full: rtl layout
 
 shared-injection: layout
 	signoff sim review/shared.toml injection --corner tt > build/shared_injection.txt
+
+shared-long: layout
+	signoff sim review/shared.toml long_frame --corner tt,slow,fast --at temp=85 -j 3 > build/shared_long.txt
 
 # DATASHEET CURVES
 # Each curve is drawn from a run made here and is committed with its script. The transfer curve

@@ -20,12 +20,12 @@ vsupply vdda 0 sin({vdd} {ripple} 1meg 0 0 {phase - 360 * 1e6 * t_clamp})
 .control
 set num_threads=1
 save out vcm colsig colref
-* FOUR PHASES
-* The sampled output of each phase, and the signal gain from the clamp to the sample. The
-* differences of opposite phases hold the ripple alone, and the mean of the four gains holds none of
-* it, so no run without ripple is needed.
+* THREE PHASES
+* The sampled output of each phase, and the signal gain from the clamp to the sample. Three phases
+* 120 degrees apart fix the ripple's amplitude and phase in the reads and its offset, and the mean of
+* the three gains holds none of the ripple, so no run without ripple is needed.
 echo "ripple_v 0.02" > ripple.txt
-foreach angle 0 90 180 270
+foreach angle 0 120 240
   alterparam ripple=0.02
   alterparam phase=$angle
   reset

@@ -121,16 +121,32 @@ def judge_reads(found, currents, frame_cycles):
 
 # RIPPLE
 
+def phase_amplitude(errors, phases=(0, 90, 180, 270)):
+    """Amplitude of a sinusoid sampled at three or more phases spread evenly over the period.
+
+    The first Fourier coefficient of the samples: an offset cancels in it, and so does a harmonic
+    below the number of phases less one.
+    """
+    count = len(phases)
+    if count < 3 or len(errors) != count:
+        raise MeasureError(f"the fit takes three or more phases and one error each, got {count} and {len(errors)}")
+    if any(not math.isclose((phase - phases[0]) % 360, 360 * k / count, abs_tol=1e-9)
+           for k, phase in enumerate(phases)):
+        raise MeasureError(f"the phases {phases} are not spread evenly over the period")
+    real = sum(error * math.cos(math.radians(phase)) for error, phase in zip(errors, phases))
+    imaginary = sum(error * math.sin(math.radians(phase)) for error, phase in zip(errors, phases))
+    return 2 / count * math.hypot(real, imaginary)
+
+
 def quadrature_amplitude(errors):
     """Amplitude of a sinusoid sampled at 0, 90, 180 and 270 degrees."""
     if len(errors) != 4:
         raise MeasureError(f"the fit takes four phases, got {len(errors)}")
-    e0, e90, e180, e270 = errors
-    return 0.5 * math.hypot(e0 - e180, e90 - e270)
+    return phase_amplitude(errors)
 
 
-def rejection_db(signal_gain, errors, ripple=RIPPLE):
-    amplitude = quadrature_amplitude(errors)
+def rejection_db(signal_gain, errors, ripple=RIPPLE, phases=(0, 90, 180, 270)):
+    amplitude = phase_amplitude(errors, phases)
     if signal_gain <= 0 or amplitude <= 0:
         raise MeasureError(f"rejection needs a positive signal gain and ripple amplitude ({signal_gain}, {amplitude})")
     return 20 * math.log10(signal_gain / (amplitude / ripple))
@@ -266,24 +282,25 @@ def post_readout(folder):
 
 
 RIPPLE_PHASES = (0, 90, 180, 270)
+SHARED_RIPPLE_PHASES = (0, 120, 240)
 
 
-def post_ripple(folder):
-    """Rejection from the read and the signal gain of each of the four ripple phases.
+def post_ripple(folder, phases=RIPPLE_PHASES):
+    """Rejection from the read and the signal gain of each ripple phase, three or more spread evenly.
 
-    Opposite phases differ by the ripple alone, so the quadrature fit needs no quiet read, and the ripple
-    cancels in the mean of the four gains.
+    The ripple sits in the first harmonic of the reads over the phases, so the fit needs no quiet read,
+    and it cancels in the mean of the gains.
     """
     path = folder / "ripple.txt"
     setup = settings(path)
-    names = [f"{kind}_{phase}" for kind in ("read", "signal_gain") for phase in RIPPLE_PHASES]
+    names = [f"{kind}_{phase}" for kind in ("read", "signal_gain") for phase in phases]
     missing = [name for name in names if name not in setup]
     if missing:
         raise MeasureError(f"{path} has no {', '.join(missing)}")
-    reads = [setup[f"read_{phase}"] for phase in RIPPLE_PHASES]
-    signal_gain = sum(setup[f"signal_gain_{phase}"] for phase in RIPPLE_PHASES) / len(RIPPLE_PHASES)
-    print(f"ripple_amplitude_mv = {quadrature_amplitude(reads) * 1e3:.4f}")
-    print(f"rejection_db = {rejection_db(signal_gain, reads):.2f}")
+    reads = [setup[f"read_{phase}"] for phase in phases]
+    signal_gain = sum(setup[f"signal_gain_{phase}"] for phase in phases) / len(phases)
+    print(f"ripple_amplitude_mv = {phase_amplitude(reads, phases) * 1e3:.4f}")
+    print(f"rejection_db = {rejection_db(signal_gain, reads, phases=phases):.2f}")
 
 
 def post_noise(folder):
@@ -400,6 +417,32 @@ def post_shared_offset(folder, mode="full"):
         print(f"offset_p{pixel}{label}_mv = {read / 10 * 1e3:.4f}")
 
 
+def post_shared_long(folder, gain=10):
+    """Change of each read of pixel 0, and of its column and reference steps, from a frame of 30 us to one
+    of 1 s (run 0 and run 1 of the long-frame deck, slots 1 to 4 of the second frame), in mV at the column.
+
+    A reference photodiode held at VRST through the idle reads the same after either frame; one left to
+    integrate the idle would move its step by its own drift over 1 s.
+    """
+    path = folder / "long.txt"
+    setup = settings(path)
+    if setup.get("long_stretch_s", 0) < 0.5:
+        raise MeasureError(f"{path} gives no stretch of the idle to a long frame")
+    kinds = ("reference", "column", "read")
+    missing = [f"{kind}:{run}:{slot}" for kind in kinds for run in (0, 1) for slot in range(1, 5)
+               if f"{kind}:{run}:{slot}" not in setup]
+    if missing:
+        raise MeasureError(f"{path} has no {', '.join(missing)}")
+    worst = 0.0
+    for slot, label in enumerate("abcd", 1):
+        shifts = {kind: setup[f"{kind}:1:{slot}"] - setup[f"{kind}:0:{slot}"] for kind in kinds}
+        shifts["read"] /= gain
+        for kind in kinds:
+            print(f"{kind}_shift_p0{label}_mv = {shifts[kind] * 1e3:.4f}")
+        worst = max(worst, abs(shifts["reference"]))
+    print(f"reference_shift_mv = {worst * 1e3:.4f}")
+
+
 SUPPLY_ORDERS = ("analog_first", "digital_first")
 SHIFTER_CASES = tuple(f"{state}_{order}" for state in ("low", "high") for order in SUPPLY_ORDERS)
 
@@ -424,11 +467,13 @@ def post_startup(folder, cases=SUPPLY_ORDERS):
 
 
 POSTS = {"readout": post_readout, "gain": post_gain, "amplifier_gain": post_amplifier_gain,
-         "ripple": post_ripple, "noise": post_noise, "dark": post_dark,
+         "ripple": post_ripple, "ripple_shared": lambda folder: post_ripple(folder, SHARED_RIPPLE_PHASES),
+         "noise": post_noise, "dark": post_dark,
          "settle": post_settle, "offset": post_offset,
          "offset_frames": lambda folder: post_offset(folder, "frames"),
          "offset_long": lambda folder: post_offset(folder, "long"), "startup": post_startup,
          "shared_offset": post_shared_offset, "shared_readout": post_shared_readout,
+         "shared_long": post_shared_long,
          "level_shifter_startup": lambda folder: post_startup(folder, SHIFTER_CASES)}
 
 

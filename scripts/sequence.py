@@ -147,11 +147,12 @@ def load(name, complement=False):
     return kind + "b" * complement
 
 
-def line(states, name, complement=False):
+def line(states, name, complement=False, stretch_at=None):
     """A 0 to 1 shape of one level shifter output, with each edge placed by the measured shifter's parameters.
 
     A parameter such as reset_fall_90 is the time from the clock edge to the falling reset line's crossing
-    of 90% of its swing, and is defined by the include that the level shifter's measurement writes.
+    of 90% of its swing, and is defined by the include that the level shifter's measurement writes. With
+    stretch_at, every edge from that cycle on comes later by the deck's parameter stretch.
     """
     output = load(name, complement)
     levels = [1 - state[name] if complement else state[name] for state in states]
@@ -159,8 +160,8 @@ def line(states, name, complement=False):
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
             edge, shares = ("rise", EDGE_SHARES) if levels[cycle] else ("fall", EDGE_SHARES[::-1])
-            clock = cycle * CLOCK_NS * 1e-9
-            points += [f"{{{clock:.6g}+{output}_{edge}_{share}}} {share / 100:g}" for share in shares]
+            clock = f"{cycle * CLOCK_NS * 1e-9:.6g}" + ("+stretch" if stretch_at is not None and cycle >= stretch_at else "")
+            points += [f"{{{clock}+{output}_{edge}_{share}}} {share / 100:g}" for share in shares]
     label = name + "b" * complement
     return f"vline_{label} line_{label} 0 pwl({' '.join(points)})"
 
@@ -198,7 +199,7 @@ def shared_slots(mode, pixels):
     return [(pixel, list(range(PHOTODIODES))) for pixel in pixels]
 
 
-def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1):
+def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1, idle=None, reads=0):
     """A lead-in and one read frame of the shared column, driven from sources.
 
     Every reset is on through the lead-in and every transfer switch for its first cycles, so each
@@ -207,20 +208,29 @@ def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1):
     REFERENCE_RELEASE cycles before its own, as the sequencer releases them. With two transfer switches of
     a pixel open at once, one photodiode's current through the shared reset would move the other's
     released level.
+
+    With idle, an idle of that many cycles and the first reads slots of a second frame follow. Through
+    the idle every reset, the reference's reset and every reference transfer switch are high and pixel
+    0 is selected, as the sequencer holds them, and each reference photodiode is released
+    REFERENCE_RELEASE cycles before its transfer; each signal photodiode integrates from the end of its
+    transfer in the first frame.
     """
     pixels = list(pixels)
     lead_in = SHARED_LEAD if lead_in is None else lead_in
-    slots = shared_slots(mode, pixels)
-    length = lead_in + SLOT * len(slots)
+    first = shared_slots(mode, pixels)
+    slots = first + (first[:reads] if idle is not None else [])
+    starts = [lead_in + SLOT * index + (idle if index >= len(first) else 0) for index in range(len(slots))]
+    length = starts[-1] + SLOT
     transfers = {}
     reference = {diode: [] for diode in range(PHOTODIODES)}
-    for index, (pixel, diodes) in enumerate(slots):
-        start = lead_in + SLOT * index
+    for (pixel, diodes), start in zip(slots, starts):
         for diode in diodes:
-            transfers[PHOTODIODES * pixel + diode] = start + TRANSFER_ON
+            transfers.setdefault(PHOTODIODES * pixel + diode, start + TRANSFER_ON)
             reference[diode].append(start + TRANSFER_ON)
     if min(transfers.values()) < window or min(min(times) for times in reference.values()) < REFERENCE_RELEASE[mode]:
         raise ValueError(f"a lead-in of {lead_in} cycles is too short to release every photodiode in time")
+    if idle is not None and idle < REFERENCE_RELEASE[mode]:
+        raise ValueError(f"an idle of {idle} cycles is too short to release the reference in it")
     states = []
     for cycle in range(length):
         state = {f"tx{line}": 0 for line in range(PHOTODIODES * max(pixels) + PHOTODIODES)}
@@ -232,14 +242,22 @@ def shared_run(mode, pixels=(0, 1), lead_in=None, window=80, gain=1):
             release = transfer - window
             state[f"tx{line}"] = int(cycle < PRIME or release - (RESET_OFF - RESET_ON) <= cycle < release)
         active = []
-        if cycle < lead_in:
+        index = max([index for index, start in enumerate(starts) if start <= cycle], default=None)
+        if index is None:
             state[f"sel{pixels[0]}"] = 1
+        elif cycle >= starts[index] + SLOT:
+            # the idle: pixel 0 selected, make before break from the last slot's pixel
+            state[f"sel{pixels[0]}"] = 1
+            if cycle == starts[index] + SLOT:
+                state[f"sel{slots[index][0]}"] = 1
         else:
-            index, step = divmod(cycle - lead_in, SLOT)
+            step = cycle - starts[index]
             pixel, diodes = slots[index]
+            # the pixel selected before: the last slot's, or pixel 0 after the lead-in and the idle
+            follows = index and starts[index] == starts[index - 1] + SLOT
             state[f"sel{pixel}"] = 1
             if step < 1:
-                state[f"sel{slots[index - 1][0] if index else pixels[0]}"] = 1
+                state[f"sel{slots[index - 1][0] if follows else pixels[0]}"] = 1
             state[f"rst{pixel}"] = int(step >= RESET_ON)
             state["rstref"] = int(step >= RESET_ON)
             state["az"] = int(not CLAMP <= step < AUTOZERO_ON)
@@ -308,7 +326,18 @@ SCENARIOS = {
     # the first slot of each, for the ripple runs
     "shared_full_slot": lambda: shared_run("full")[:SHARED_LEAD + SLOT],
     "shared_binned_slot": lambda: shared_run("binned")[:SHARED_LEAD + SLOT],
+    # a full-mode frame, an idle and the four reads of pixel 0 in the next frame, whose idle a deck
+    # may stretch to a long frame
+    "shared_long": lambda: shared_run("full", idle=LONG_IDLE, reads=PHOTODIODES),
 }
+
+# The long frame: an idle of 100 cycles, above the sequencer's shortest full-mode idle of 76, holds the
+# reference's release 80 cycles before its transfer, and the deck stretches it after its second cycle,
+# once pixel 1 is deselected and before any release, so that the second frame starts a whole frame
+# after the first.
+LONG_IDLE = 100
+LONG_FRAME = 1.0
+STRETCHED = {"shared_long": SHARED_LEAD + 2 * PHOTODIODES * SLOT + 2}
 
 
 def times(states):
@@ -336,8 +365,22 @@ def main():
     for name in ("select", "clamp", "reset", "sample"):
         lines += [f".param t_{name}={slots[-1][name]:.6g}"] if slots else []
     if args.scenario.startswith("shared_"):
+        at = STRETCHED.get(args.scenario)
+        if at is not None:
+            # The stretch of a long frame, and a marker that rises 50 ns after the clamp and falls at the
+            # sample of each read after the stretch, since a time near 1 s written out in a deck's control
+            # section keeps six digits only.
+            later = [slot for slot in slots if slot["select"] >= at * CLOCK_NS * 1e-9]
+            frame = 2 * PHOTODIODES * SLOT + LONG_IDLE
+            lines = lines[:2] + [f".param long_stretch={LONG_FRAME - frame * CLOCK_NS * 1e-9:.9g}", ".param stretch=0"]
+            points = ["0 0"] + [f"{{{slot[name] + offset:.9g}+stretch+{ramp}}} {level}"
+                                for slot in later
+                                for name, offset, levels in (("clamp", 50e-9, (0, 1)), ("sample", 0.0, (1, 0)))
+                                for ramp, level in zip(("0", "10p"), levels)]
+            lines += [f"vmark mark 0 pwl({' '.join(points)})"]
         names = [name for name in states[0] if name not in ("sample", "pixel", "photodiode")]
-        lines += [line(states, name) for name in names] + [line(states, name, True) for name in COMPLEMENTS]
+        lines += [line(states, name, stretch_at=at) for name in names]
+        lines += [line(states, name, True, stretch_at=at) for name in COMPLEMENTS]
     elif args.lines:
         lines += [pwl(states, name) if name in DRAWN else line(states, name) for name in CONTROLS]
         lines += [line(states, name, True) for name in COMPLEMENTS if name not in DRAWN]

@@ -90,11 +90,11 @@ def test_fit_needs_four_phases():
         measure.quadrature_amplitude([1e-3, 0.0, -1e-3])
 
 
-def ripple_case(folder, amplitude=4e-3, gain=10.0, drop=None):
+def ripple_case(folder, amplitude=4e-3, gain=10.0, drop=None, phases=(0, 90, 180, 270)):
     """A ripple record: reads offset by 0.3 V with a sinusoid 30 degrees off the clamp phase, and each
     phase's gain moved by the ripple in proportion to its read."""
     lines = ["ripple_v 0.02"]
-    for phase in (0, 90, 180, 270):
+    for phase in phases:
         error = amplitude * math.cos(math.radians(phase - 30))
         lines += [f"signal_gain_{phase} {gain * (1 + error)!r}", f"read_{phase} {0.3 + error!r}"]
     lines = [line for line in lines if drop is None or not line.startswith(drop + " ")]
@@ -125,6 +125,41 @@ def test_post_ripple_fails_on_a_missing_phase(tmp_path):
     ripple_case(tmp_path, drop="read_180")
     with pytest.raises(measure.MeasureError, match="read_180"):
         measure.post_ripple(tmp_path)
+
+
+def test_three_phase_fit_finds_the_amplitude_at_any_phase():
+    # 4 mV at 0, 45 and 100 degrees off the first phase, on a 1 mV offset
+    for shift in (0, 45, 100):
+        errors = [4e-3 * math.cos(math.radians(phase - shift)) + 1e-3 for phase in (0, 120, 240)]
+        assert measure.phase_amplitude(errors, (0, 120, 240)) == pytest.approx(4e-3, rel=1e-9)
+
+
+def test_phase_fit_refuses_uneven_or_too_few_phases():
+    with pytest.raises(measure.MeasureError, match="evenly"):
+        measure.phase_amplitude([1e-3, 0.0, -1e-3], (0, 90, 180))
+    with pytest.raises(measure.MeasureError, match="three or more"):
+        measure.phase_amplitude([1e-3, -1e-3], (0, 180))
+    with pytest.raises(measure.MeasureError, match="one error each"):
+        measure.phase_amplitude([1e-3, 0.0], (0, 120, 240))
+
+
+def test_shared_ripple_post_of_known_cases(tmp_path, capsys):
+    # three phases: 4 mV from 20 mV at gain 10 is 33.98 dB, twice the ripple 6.02 dB less, twice the
+    # gain 6.02 dB more
+    for amplitude, gain in ((4e-3, 10.0), (8e-3, 10.0), (4e-3, 20.0)):
+        ripple_case(tmp_path, amplitude=amplitude, gain=gain, phases=(0, 120, 240))
+        measure.POSTS["ripple_shared"](tmp_path)
+    found = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.split("\n") if line.startswith("rejection_db")]
+    assert found == pytest.approx([33.98, 27.96, 39.999], abs=0.006)
+
+
+def test_shared_ripple_post_fails_on_a_missing_or_four_phase_record(tmp_path):
+    ripple_case(tmp_path, drop="read_240", phases=(0, 120, 240))
+    with pytest.raises(measure.MeasureError, match="read_240"):
+        measure.POSTS["ripple_shared"](tmp_path)
+    ripple_case(tmp_path)
+    with pytest.raises(measure.MeasureError, match="read_120"):
+        measure.POSTS["ripple_shared"](tmp_path)
 
 
 def test_post_ripple_fails_on_a_garbled_line(tmp_path):
@@ -493,3 +528,61 @@ def test_shared_readout_fails_without_its_power(tmp_path):
     shared_readout_case(tmp_path, True, [(1, 0, 10, 0.05)], drop="power_w")
     with pytest.raises(measure.MeasureError, match="power_w"):
         measure.post_shared_readout(tmp_path)
+
+
+# LONG FRAME OF THE SHARED COLUMN
+
+def long_case(folder, reference=(0.02e-3, -0.01e-3, 0.0, 0.03e-3), column=1.9e-3, swap=False, drop=None):
+    """A long-frame record: each column step grows by 1.9 mV over the long frame, each reference step by
+    the given shift, and each read at 10x by ten times their difference."""
+    lines = ["long_stretch_s 0.99997"]
+    for slot in range(1, 5):
+        base = {"reference": 0.050 + 0.001 * slot, "column": 0.060 + 0.002 * slot, "read": 0.1 + 0.01 * slot}
+        long = {"reference": base["reference"] + reference[slot - 1], "column": base["column"] + column,
+                "read": base["read"] + 10 * (column - reference[slot - 1])}
+        runs = (long, base) if swap else (base, long)
+        for run, values in enumerate(runs):
+            lines += [f"{kind}:{run}:{slot} {values[kind]!r}" for kind in values]
+    lines = [line for line in lines if drop is None or not line.startswith(drop + " ")]
+    (folder / "long.txt").write_text("\n".join(lines) + "\n")
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+
+
+def test_long_frame_post_of_a_known_case(tmp_path, capsys):
+    long_case(tmp_path)
+    measure.post_shared_long(tmp_path)
+    found = printed_figures(capsys)
+    assert found["reference_shift_p0a_mv"] == pytest.approx(0.02, abs=1e-6)
+    assert found["reference_shift_p0b_mv"] == pytest.approx(-0.01, abs=1e-6)
+    assert found["column_shift_p0c_mv"] == pytest.approx(1.9, abs=1e-6)
+    # the read at 10x, referred to the column: the column step less the reference step
+    assert found["read_shift_p0d_mv"] == pytest.approx(1.87, abs=1e-6)
+    assert found["reference_shift_mv"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_long_frame_post_keeps_the_sign_of_the_long_run(tmp_path, capsys):
+    # the long frame written as run 0: every shift changes sign, and the worst is still the largest
+    long_case(tmp_path, reference=(0.02e-3, -0.05e-3, 0.0, 0.03e-3), swap=True)
+    measure.post_shared_long(tmp_path)
+    found = printed_figures(capsys)
+    assert found["column_shift_p0a_mv"] == pytest.approx(-1.9, abs=1e-6)
+    assert found["reference_shift_p0b_mv"] == pytest.approx(0.05, abs=1e-6)
+    assert found["reference_shift_mv"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_long_frame_post_fails_on_a_missing_or_garbled_record(tmp_path):
+    long_case(tmp_path, drop="reference:1:3")
+    with pytest.raises(measure.MeasureError, match="reference:1:3"):
+        measure.post_shared_long(tmp_path)
+    long_case(tmp_path)
+    (tmp_path / "long.txt").write_text((tmp_path / "long.txt").read_text().replace("column:0:1 ", "column:0:1 x"))
+    with pytest.raises(measure.MeasureError):
+        measure.post_shared_long(tmp_path)
+    long_case(tmp_path)
+    (tmp_path / "long.txt").write_text((tmp_path / "long.txt").read_text().replace("long_stretch_s 0.99997", "long_stretch_s 0"))
+    with pytest.raises(measure.MeasureError, match="stretch"):
+        measure.post_shared_long(tmp_path)
