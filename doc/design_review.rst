@@ -446,9 +446,11 @@ shared column's notes.
      - The shared logic bench checks the release time before every reference transfer (2798
        transfers, both modes, ``make sequencer-shared-check``), and the planted fault
        fault_shared_logic (the reference released at the start of the idle) fails it with 7111
-       failures. The short column's benches release the reference in the same way. Open: the
-       long-frame readout of the short column at 85 C was not run, since a frame of 1 s is out of
-       reach of a transient, listed as review_v1_long_frame in signoff/pending.
+       failures. The short column's benches release the reference in the same way. The long-frame
+       readout of the short column at 85 C (``make shared-long``, schematic pixels, extracted
+       amplifier, run at d886ef6) reads pixel 0's four photodiodes after a frame of 30 us and after
+       one of 1 s: the reference's step moved by at most 0.003 mV at every corner, against the 1.8
+       mV of a reference left to integrate the idle (shared column notes, section Long frame).
    * - V2
      - After a change of mode the first frame is marked valid with the wrong windows.
      - serious

@@ -154,13 +154,13 @@ own for function, binned accuracy, crosstalk and the model. The corners are the 
      - 64.50 dB
      - 67.25 dB
      - 62.67 dB
-     - short column, slot 0, four ripple phases
+     - short column, slot 0, three ripple phases
    * - rejection_binned
      - at least 34 dB
      - 51.75 dB
      - 52.11 dB
      - 51.30 dB
-     - short column, slot 0, four ripple phases
+     - short column, slot 0, three ripple phases
    * - settling
      - at most 2000 ns
      - 1583 ns
@@ -231,6 +231,44 @@ side:
 The error grows with the photocurrent, as in the 3T channel's readout. The three runs took 12980 CPU
 seconds in all. The slow corner needs more than two hours of one thread, so the bench's time-out is
 now 240 minutes, and the slow record stands open in signoff/pending as shared_full_slow.
+
+Long frame
+----------
+
+A reference photodiode that integrated the whole idle would read low after a long frame (design
+review, finding V1). ``make shared-long`` (``signoff sim review/shared.toml long_frame --corner
+tt,slow,fast --at temp=85``, run at d886ef6, schematic pixels with the extracted amplifier) runs the
+short column in full mode at 85 C: a lead-in, a frame, an idle of 100 cycles and the four reads of
+pixel 0 in the next frame, once as it is (a frame of 30 us) and once with the idle stretched after
+its second cycle to a frame of 1 s. The reference is held through the idle and released 80 cycles
+before each transfer, as the sequencer does. Both runs take a longest step of 1 ms and a charge
+tolerance of 1e-17 C, and the figures are the differences of the two, at the column, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner at 85 C
+     - Reference step, worst of four reads
+     - Column step, each read
+     - Read, referred to the column
+   * - tt
+     - 0.003
+     - 15.98
+     - 16.11
+   * - slow
+     - 0.002
+     - 17.75
+     - 17.91
+   * - fast
+     - 0.002
+     - 14.69
+     - 14.78
+
+The reference side does not move, where a reference photodiode left to integrate the idle would
+move it by its own drift over 1 s, about 1.9 mV. The signal reads grow by the dark charge of the
+1 s frame. The dark row, taken on the pixel's transistors alone, gives 1.94 mV/s at tt, so about 14
+mV of the 16 mV at tt comes from the bench photodiode's clamp junction (about 6 fA on 410 fF),
+which the dark row leaves out; the photodiode of the drawn pixel will have a leakage of its own.
 
 Injection
 ---------
