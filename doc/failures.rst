@@ -603,3 +603,63 @@ take. The channel holds about 1030 transistors, 748 of them in the 68 level shif
 point costs about twice that of the 3T channel. The 10x and the 1x frame now run apart, each after
 the lead-in and a flush frame (62 us), and the 1x run took 831 CPU seconds with three other runs
 beside it.
+
+CPU time of the shared column
+-----------------------------
+
+The shared column's CI runs took about 69 CPU minutes (clean-clone CI run of 6bec11b, with a
+full-mode run beside it) against the 60 of its budget. A whole run of signoff/ductreadout_shared.toml
+alone took 3993 CPU seconds at d1bedd1 with other runs beside it (``/usr/bin/time signoff run
+signoff/ductreadout_shared.toml`` in a fresh clone): the two whole-channel readouts about 47% of
+the wall time of its runs, the 30 offset samples 26%, the shared sequencer's flow 12%, the ripple
+runs 10%. Each lever was first run on one bench at one corner. Comparisons of CPU time are between
+runs made side by side, since the same run took up to half as long again with other runs beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Run
+     - Result
+   * - A sine clock of 10 MHz, which sets no breakpoint
+     - binned 10x readout at tt, whole and its first 20 us
+     - 645 CPU s with other runs beside it (the sawtooth's run took 747 in a later run), but the
+       sequencer saw each rising edge at the first time point
+       past the crossing, up to 50 ns late, and the reads moved by up to 2.7 mV at 10x (0.27% of
+       full scale; pixel 0 from -0.78 to -3.44 mV). Not kept.
+   * - A ramp clock whose only corners are the wrap and the crossing, so that the edge falls on a
+       time point
+     - the same readout, side by side with the sawtooth
+     - 726 against 747 CPU s (3%). Not kept.
+   * - Control edges of 0.3 and 0.5 ns in place of the buffer's 0.16 and 0.12 ns
+     - first 20 us of the readout, three runs side by side
+     - 5745 and 5731 time points against 5826, 19085 Newton iterations against 19390 (under 2%).
+       Not kept.
+   * - A longest step of 25 and 50 ns in the short column's offset deck, in place of the 10 ns that
+       the deck's time step sets
+     - offset sample 1 at tt
+     - 16.5 and 15.4 CPU s against 20.0, but the offsets moved by up to 0.035 and 0.29 mV; with a
+       charge tolerance of 1e-16 or 1e-18 C, 50 ns still moved them by 0.01 to 0.02 mV, and 10 ns
+       gave the offsets of the default tolerance within 0.001 mV. Not kept.
+   * - The shared sequencer's flow with a placement density of 0.45 or 0.5 (the placer held both at
+       its floor), or on one thread
+     - ``make -f $FLOW_HOME/Makefile`` with shared.mk and the one setting changed
+     - detailed routing 467 CPU s against 501; the whole flow on one thread 621 CPU s against
+       about 620. Not kept.
+   * - Three ripple phases, 120 degrees apart, in place of four
+     - ripple_full and ripple_binned at every corner
+     - a quarter fewer ripple runs; every rejection within 0.03 dB of the four-phase figures. Kept:
+       the fit takes the first harmonic of the reads over three or more even phases (tests added),
+       and the 3T benches keep their four.
+   * - KLU, ngspice's other direct solver, in place of Sparse 1.3
+     - first 20 us of the readout, side by side; then the whole configuration
+     - the same 5826 time points, 178 against 221 CPU s (matrix load 147 against 168 s, factor 11.7
+       against 28.3 s). The whole configuration then gave every read of both readouts within 0.001
+       mV, the power and every row's figure within its last printed digit (offset sigmas within
+       0.00003 mV) of the run without it. Kept for signoff/ductreadout_shared.toml; the 3T
+       configurations and the review runs keep Sparse 1.3.
+
+With both kept, a whole run of signoff/ductreadout_shared.toml took 3081 CPU seconds (51 CPU minutes)
+and 11 minutes of wall time, with one other run beside it (fresh clone of 7c5dc92, which added KLU).
+The 15-minute limit of a single run still keeps the 10x and the 1x frame in two runs, each after a
+flush frame.

@@ -185,7 +185,7 @@ signoff/supply_detector.toml each ended with SIGNOFF PASS. It was not run again 
 benches are cheaper but whose cells are those of ed57640. signoff/pending holds rows that signoff
 does not judge: the missed stretch row dark_drift_stretch with its best figure, bench_tolerance
 (five offset samples just past 0.01 mV against the reference run), and the shared column's open
-items: its CPU time (ci_time_shared), the design review's long-frame run of V1, its controls as a
+items: its CPU time (ci_time_shared), its controls as a
 second module rather than a parameter of the sequencer, and the drawn shared column. signoff run
 --release was not run on signoff/ductreadout_shared.toml. No release of the IP is cut while these
 stand.
@@ -264,7 +264,7 @@ and make and git, and stops if a tool or the kit is missing.
 | `make layout` | draws the core, the amplifier, the level shifter and the supply detector into build/gds/ and writes their pictures in layout/ |
 | `make twopixel` | DRC and LVS of the two-pixel test cell, whose two resets sit in two pockets of one isolated well on vpw |
 | `make sharedpair` | DRC, LVS, extraction and the layout rule script on the test cell of two shared pixels, and the bulks of its transfer, reset and select switches in the extracted netlist |
-| `make shared-full`, `make shared-injection` | outside CI: the whole shared column in full mode with its sequencer at tt, slow and fast (about an hour of one thread at tt and fast, over two at slow, build/shared_full.txt), and the short column with 1% and 10% of a 20 nA clamp current into sn during its float and 1e-6 and 1e-4 of it into a dark neighbour over a 1 s frame (build/shared_injection.txt) |
+| `make shared-full`, `make shared-injection`, `make shared-long` | outside CI: the whole shared column in full mode with its sequencer at tt, slow and fast (about an hour of one thread at tt and fast, over two at slow, build/shared_full.txt); the short column with 1% and 10% of a 20 nA clamp current into sn during its float and 1e-6 and 1e-4 of it into a dark neighbour over a 1 s frame (build/shared_injection.txt); and the short column's reads of pixel 0 after a frame of 30 us and of 1 s at 85 C at every corner (about three minutes of one thread a corner, build/shared_long.txt) |
 | `make rules` | layout/rules.py measures LU.b, the wide-metal spacings and NBL.d on every drawn block and fails on any violation |
 | `make review` | runs outside CI: readouts with frames of 500 cycles and with a dark pixel beside an overexposed one, the dark bench with VPW open, and the VPW current with VPW up first and VDDA falling first |
 | `make controls`, `make shifter-output` | the PWL control stimuli and the line sources of the mismatch samples from scripts/sequence.py, and the line sources' levels, edges and resistances measured on the extracted level shifter at tt (benches/shifter_output.inc, to be rerun after every change to the shifter) |
