@@ -453,6 +453,12 @@ transfer diffusion is forward biased into its pocket, and the electrons that it 
 sn or a neighbour are not modelled by the kit. The shared column's notes, section Injection, give
 what a collected share of the clamp current would do to the reads.
 
+The reference photodiodes are held at VRST through the idle and released the same time before
+each read, so the reference side of a read does not grow with the frame: after a frame of 1 s at
+85 C it moved by at most 0.003 mV at every corner against a frame of 30 us (short column,
+schematic pixels with the extracted amplifier, ``make shared-long`` at d886ef6; the shared column's
+notes, section Long frame). The signal reads carry the frame's dark charge.
+
 Model
 -----
 

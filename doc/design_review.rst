@@ -486,9 +486,11 @@ shared column's notes.
      - In CI the whole channel runs binned at tt with its sequencer, full mode and the offsets run
        on a short column from stimuli, and ``make shared-full`` records the whole column in full
        mode at every corner.
-     - The clean-clone CI run of 6bec11b took 44 minutes, the shared column about 69 CPU minutes of
-       it against 60, listed as ci_time_shared in signoff/pending. Three binned frames in one run
-       took 17 minutes, so the whole channel's 10x and 1x frames run apart, about 14 minutes each.
-       ``make shared-full`` read all 40 photodiodes within 10% of full scale at tt and fast (shared
-       column's notes, section Full mode on the whole column). Open: its slow run reached its
-       120-minute time-out, listed as shared_full_slow in signoff/pending.
+     - The clean-clone CI run of cdafd4a took 38 minutes and 211 CPU minutes, all six
+       configurations at SIGNOFF PASS; the shared configuration alone took 51 CPU minutes against
+       its 60, after its ripple runs went to three phases and its benches to the KLU solver (the
+       run of 6bec11b had taken about 69). Three binned frames in one run took 17 minutes, so the
+       whole channel's 10x and 1x frames run apart, about 11 minutes each in that CI run.
+       ``make shared-full`` read all 40 photodiodes within 10% of full scale at tt, slow and fast,
+       the slow run in 2 hours 32 minutes of one thread (shared column's notes, section Full mode
+       on the whole column).

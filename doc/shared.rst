@@ -96,8 +96,9 @@ sequencer.
 Figures
 -------
 
-The figures below are from the clean-clone CI run of 6bec11b (``signoff run
-signoff/ductreadout_shared.toml``, report in build/signoff/ductreadout_shared/). The shared pixel,
+The figures below are from the clean-clone CI run of cdafd4a (``signoff run
+signoff/ductreadout_shared.toml``, report in build/signoff/ductreadout_shared/), whose benches solve
+with KLU in place of Sparse 1.3 (design failures, section CPU time of the shared column). The shared pixel,
 its column and the short column are schematics with wire-load estimates, and the amplifier, the
 level shifters and their detectors are extracted. The short column (two shared pixels and the
 reference) is driven from line sources with the extracted level shifter's levels, edges and output
@@ -141,7 +142,7 @@ own for function, binned accuracy, crosstalk and the model. The corners are the 
      - at most 1% of full scale
      - 0.0061%
      - 0.0095%
-     - 0.0136%
+     - 0.0135%
      - short column, both modes
    * - dark_drift at 85 C
      - at most 2 mV/s
@@ -152,19 +153,19 @@ own for function, binned accuracy, crosstalk and the model. The corners are the 
    * - rejection_full
      - at least 34 dB
      - 64.50 dB
-     - 67.25 dB
+     - 67.28 dB
      - 62.67 dB
      - short column, slot 0, three ripple phases
    * - rejection_binned
      - at least 34 dB
      - 51.75 dB
-     - 52.11 dB
-     - 51.30 dB
+     - 52.14 dB
+     - 51.29 dB
      - short column, slot 0, three ripple phases
    * - settling
      - at most 2000 ns
-     - 1583 ns
-     - 1528 ns
+     - 1584 ns
+     - 1529 ns
      - 1603 ns
      - short column, full-scale step into 5 pF
    * - offset_p0a to offset_p1d
@@ -177,7 +178,7 @@ own for function, binned accuracy, crosstalk and the model. The corners are the 
      - at most 2% of full scale
      - 0.0096%
      - 0.0089%
-     - 0.0117%
+     - 0.0118%
      - model against the short column at 10x
    * - logic_bench, logic_reset
      - 0
@@ -224,13 +225,16 @@ side:
      - -0.77% to -0.02%
      - 0.769 mW
    * - slow
-     - not finished: the run reached the bench's time-out of 120 minutes of wall time
-     -
-     -
+     - 40 of 40
+     - -0.45% to +0.11%
+     - 0.637 mW
 
-The error grows with the photocurrent, as in the 3T channel's readout. The three runs took 12980 CPU
-seconds in all. The slow corner needs more than two hours of one thread, so the bench's time-out is
-now 240 minutes, and the slow record stands open in signoff/pending as shared_full_slow.
+The error grows with the photocurrent, as in the 3T channel's readout. The tt and fast runs took
+12980 CPU seconds together with a first slow run, which reached the bench's time-out of 120 minutes
+of wall time unfinished. With the time-out at 240 minutes, the slow corner was run again alone in a
+fresh clone of d1bedd1, whose benches, cells and sequencer are those of 6bec11b (``signoff sim
+review/shared.toml readout_full --corner slow``, Sparse 1.3 as in every review run): 8615 CPU
+seconds, 2 hours 32 minutes of wall time, with other runs beside it.
 
 Long frame
 ----------

@@ -127,8 +127,8 @@ misses are at the simulator's own resolution (design failures, section Run times
 benches). They stand in signoff/pending as bench_tolerance. The offset samples of 6851c11 are
 those of ed57640 to the last printed digit, since their deck did not change.
 
-The clean-clone CI run of 6bec11b, which adds the shared column, gave every figure of these five
-configurations again to the printed digit.
+The clean-clone CI runs of 6bec11b, which adds the shared column, and of cdafd4a gave every figure
+of these five configurations again to the printed digit.
 
 ### Shared column
 
@@ -136,8 +136,9 @@ The shared column (doc/shared.rst) is a second configuration, signoff/ductreadou
 limits in signoff/ductreadout_shared.limits.toml: the channel's corners, the specification's limits
 wherever a row of the 3T channel applies, and the project's own for function, crosstalk, binned
 accuracy and the model. Its shared pixel and column are schematics with wire-load estimates, and the
-amplifier, the level shifters and their detectors are extracted. From the clean-clone CI run of
-6bec11b, which ended with SIGNOFF PASS on all six configurations:
+amplifier, the level shifters and their detectors are extracted. Its benches solve with KLU in place
+of Sparse 1.3 (same time points, reads within 0.001 mV). From the clean-clone CI run of cdafd4a,
+which ended with SIGNOFF PASS on all six configurations:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -145,12 +146,12 @@ amplifier, the level shifters and their detectors are extracted. From the clean-
 | power (readout.power_mw) | at most 0.9 mW | 0.706 mW | | | whole channel, binned | met |
 | function_short (short.reads_ok) | 6 of 6 reads | 6 | 6 | 6 | short column, both modes | met |
 | crosstalk (short.crosstalk_fs_pct) | at most 0.1% | 0.0022% | 0.0024% | 0.0018% | short column, full mode | met |
-| binned_accuracy (short.binned_error_fs_pct) | at most 1% | 0.0061% | 0.0095% | 0.0136% | short column | met |
+| binned_accuracy (short.binned_error_fs_pct) | at most 1% | 0.0061% | 0.0095% | 0.0135% | short column | met |
 | dark_drift (dark.drift_mv_s) at 85 C | at most 2 mV/s | 1.938 | 1.976 | 1.920 | shared pixel | met |
-| rejection_full, rejection_binned | at least 34 dB | 64.50, 51.75 dB | 67.25, 52.11 dB | 62.67, 51.30 dB | short column | met |
-| settling (settle.settle_ns) | at most 2000 ns | 1583 ns | 1528 ns | 1603 ns | short column | met |
+| rejection_full, rejection_binned | at least 34 dB | 64.50, 51.75 dB | 67.28, 52.14 dB | 62.67, 51.29 dB | short column, three ripple phases | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1584 ns | 1529 ns | 1603 ns | short column | met |
 | offset_p0a to offset_p1d (offset.offset_pKX_mv) | sigma at most 4 mV | worst 0.276 mV (pixel 1, a), 30 samples | | | short column | met |
-| model (short.model_error_fs_pct) | at most 2% | 0.0096% | 0.0089% | 0.0117% | model against the short column | met |
+| model (short.model_error_fs_pct) | at most 2% | 0.0096% | 0.0089% | 0.0118% | model against the short column | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | shared sequencer in Icarus | met |
 | flow_violations, flow setup and hold slack | 0, at least 0 ns | 0; setup 76.32 ns (slow), 78.27 ns (fast); hold 0.287 ns (slow), 0.121 ns (fast) | | | OpenROAD flow of the shared sequencer | met |
 
@@ -169,12 +170,18 @@ section Run times of the cheaper benches. The largest were the readout decks' cl
 tolerance and longest step (a readout at tt from about 1300 to 515 CPU seconds) and the
 reference-dark record ending after its read frame's last slot.
 
-The clean-clone CI run of 6bec11b, with the shared column's configuration and its pixel pair added,
-took 14481 s (241 CPU minutes, user 14366 s and system 115 s) and 44 minutes of wall time, with one
-transistor run of the full-mode record beside it. Its 3T part gave the figures of 6851c11 again, so
-the shared column took about 69 CPU minutes against its budget of 60. Measured at tt with other runs
-beside it, the binned 1x readout took 831 CPU seconds and the shared sequencer's flow 799, and the 10x readout is
-the same length as the 1x. The miss stands in signoff/pending as ci_time_shared.
+The clean-clone CI run of cdafd4a (`.ci/run` in a fresh clone with an empty HOME, ../shared beside
+it) ended with SIGNOFF PASS on all six configurations and took 12646 s of CPU time (211 CPU minutes,
+user 12552 s and system 94 s) and 38 minutes of wall time, within the combined budget of 240 CPU
+minutes, with the slow corner of `make shared-full` beside it for its first 30 minutes. A run of
+signoff/ductreadout_shared.toml alone in a fresh clone of 7c5dc92, whose benches are those of
+cdafd4a, took 3081 s (51 CPU minutes) with one other run beside it, within the shared column's 60,
+and the runs of the shared configuration in the CI run sum to 3038 s of wall time. That leaves
+about 160 CPU minutes of the 211 for the 3T part and the rest of `make test`, within its 180. The shared column's earlier runs took
+about 69 CPU minutes (6bec11b). Its levers, each tried on one bench at one corner first and
+recorded with the ones not kept, are in the design failures, section CPU time of the shared column:
+the ripple runs fit three phases in place of four, and the shared benches solve with KLU, a time
+point of the whole channel about a fifth cheaper.
 
 ## Release
 
@@ -185,8 +192,8 @@ signoff/supply_detector.toml each ended with SIGNOFF PASS. It was not run again 
 benches are cheaper but whose cells are those of ed57640. signoff/pending holds rows that signoff
 does not judge: the missed stretch row dark_drift_stretch with its best figure, bench_tolerance
 (five offset samples just past 0.01 mV against the reference run), and the shared column's open
-items: its CPU time (ci_time_shared), its controls as a
-second module rather than a parameter of the sequencer, and the drawn shared column. signoff run
+items: its controls as a second module rather than a parameter of the sequencer, and the drawn
+shared column. signoff run
 --release was not run on signoff/ductreadout_shared.toml. No release of the IP is cut while these
 stand.
 
@@ -277,9 +284,9 @@ and make and git, and stops if a tool or the kit is missing.
 
 In a fresh clone a new user first runs `python3 -m pip install -r requirements.txt` and then
 `make readout`, which builds the sequencer and the four layouts that it simulates. In a fresh clone
-of 6851c11 with an empty HOME, with one other transistor run beside it, it took 401 s of wall time
-(406 s of CPU) and read all 20 pixels within 0.596% of full scale, within the aim of 12 minutes.
-The fresh clone of ed57640 had taken 1323 s.
+of cdafd4a with an empty HOME, with nothing else running, it took 339 s of wall time (345 s of
+CPU) and read all 20 pixels within 0.596% of full scale, within the aim of 12 minutes. The fresh
+clone of 6851c11 had taken 401 s with one other run beside it, and that of ed57640 1323 s.
 
 Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the
 run ends with SIGNOFF OPEN.
