@@ -9,8 +9,9 @@ vsupply vdda 0 {vdd}
 * no light: each photodiode integrates its own leakage over the frame
 .param iph0=0 iph1=0 iph2=0 iph3=0 iph4=0 iph5=0 iph6=0 iph7=0
 
-* A charge tolerance of 1e-17 C in place of the 1e-14 C default, which leaves the 410 fF photodiodes'
-* steps to the longest step alone
+* A charge tolerance of 1e-17 C in place of the 1e-14 C default, under which the steps on the 410 fF
+* photodiodes follow the longest step more than the truncation error (design failures, section CPU
+* time of the shared column)
 .option chgtol=1e-17
 
 .csparam t_end={t_end}

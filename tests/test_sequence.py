@@ -152,3 +152,49 @@ def test_shared_node_held_unless_its_pixel_is_read():
 def test_shared_lead_in_too_short_fails():
     with pytest.raises(ValueError):
         sequence.shared_run("full", lead_in=50)
+
+
+# LONG FRAME OF THE SHARED COLUMN
+
+def test_long_frame_holds_the_reference_through_the_idle_and_releases_it_80_cycles_before():
+    states = sequence.SCENARIOS["shared_long"]()
+    idle = sequence.SHARED_LEAD + 8 * sequence.SLOT
+    second = idle + sequence.LONG_IDLE
+    assert len(states) == second + 4 * sequence.SLOT
+    for diode in range(4):
+        name = f"txref{diode}"
+        transfer = second + diode * sequence.SLOT + sequence.TRANSFER_ON
+        release = transfer - 80
+        assert all(states[cycle][name] for cycle in range(idle, release))
+        assert not any(states[cycle][name] for cycle in range(release, transfer))
+        assert states[transfer][name] == 1
+    # pixel 0's photodiodes keep their transfer switches off from their first-frame reads to the second frame
+    for diode in range(4):
+        name = f"tx{diode}"
+        assert not any(states[cycle][name] for cycle in range(idle, second + diode * sequence.SLOT + 1))
+        assert states[second + diode * sequence.SLOT + sequence.TRANSFER_ON][name] == 1
+
+
+def test_long_frame_stretch_starts_after_the_handover_and_before_any_release():
+    states = sequence.SCENARIOS["shared_long"]()
+    at = sequence.STRETCHED["shared_long"]
+    names = [name for name in states[0] if name not in ("sample", "pixel", "photodiode")]
+    assert all(states[at - 1][name] == states[at][name] for name in names)
+    assert states[at]["sel0"] == 1 and states[at]["sel1"] == 0
+    first_release = min(cycle for cycle in range(at, len(states)) for name in names
+                        if states[cycle][name] != states[cycle - 1][name])
+    assert first_release > at
+
+
+def test_long_frame_lines_stretch_only_the_later_edges(tmp_path, monkeypatch):
+    out = tmp_path / "lines.inc"
+    monkeypatch.setattr(sys, "argv", ["sequence.py", "shared_long", "--lines", "--out", str(out)])
+    sequence.main()
+    text = out.read_text()
+    assert ".param long_stretch=0.99997\n" in text and ".param stretch=0\n" in text
+    tx0 = next(line for line in text.split("\n") if line.startswith("vline_tx0 "))
+    assert "{2.1e-06+reset_fall_100}" in tx0 and "{4.01e-05+stretch+reset_rise_0}" in tx0
+    mark = next(line for line in text.split("\n") if line.startswith("vmark "))
+    # a rise 50 ns after each clamp and a fall at each sample, four reads
+    assert mark.count("+stretch+0}") == 8 and mark.count("+stretch+10p}") == 8
+    assert "{4.0352e-05+stretch+0} 0 {4.0352e-05+stretch+10p} 1" in mark
