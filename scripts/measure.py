@@ -121,7 +121,11 @@ def judge_reads(found, currents, frame_cycles):
 
 # RIPPLE
 
-def phase_amplitude(errors, phases=(0, 90, 180, 270)):
+RIPPLE_PHASES = (0, 90, 180, 270)
+SHARED_RIPPLE_PHASES = (0, 120, 240)
+
+
+def phase_amplitude(errors, phases=RIPPLE_PHASES):
     """Amplitude of a sinusoid sampled at three or more phases spread evenly over the period.
 
     The first Fourier coefficient of the samples: an offset cancels in it, and so does a harmonic
@@ -138,14 +142,7 @@ def phase_amplitude(errors, phases=(0, 90, 180, 270)):
     return 2 / count * math.hypot(real, imaginary)
 
 
-def quadrature_amplitude(errors):
-    """Amplitude of a sinusoid sampled at 0, 90, 180 and 270 degrees."""
-    if len(errors) != 4:
-        raise MeasureError(f"the fit takes four phases, got {len(errors)}")
-    return phase_amplitude(errors)
-
-
-def rejection_db(signal_gain, errors, ripple=RIPPLE, phases=(0, 90, 180, 270)):
+def rejection_db(signal_gain, errors, ripple=RIPPLE, phases=RIPPLE_PHASES):
     amplitude = phase_amplitude(errors, phases)
     if signal_gain <= 0 or amplitude <= 0:
         raise MeasureError(f"rejection needs a positive signal gain and ripple amplitude ({signal_gain}, {amplitude})")
@@ -279,10 +276,6 @@ def post_readout(folder):
         print(f"error_p{entry['pixel']}_{entry['gain']}x_fs_pct = {entry['error_fs'] * 100:.2f}")
     print(f"worst_error_fs_pct = {100 * max(abs(entry['error_fs']) for entry in judged):.3f}" if judged else "worst_error_fs_pct = nan")
     print(f"pixels_ok = {sum(entry['ok'] for entry in judged)}")
-
-
-RIPPLE_PHASES = (0, 90, 180, 270)
-SHARED_RIPPLE_PHASES = (0, 120, 240)
 
 
 def post_ripple(folder, phases=RIPPLE_PHASES):

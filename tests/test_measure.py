@@ -75,7 +75,7 @@ def test_judge_refuses_a_pixel_without_current():
 def test_quadrature_fit_finds_peak_between_phases():
     # a 4 mV sinusoid offset by 45 degrees: the worst single phase would read 2.83 mV
     errors = [4e-3 * math.cos(math.radians(phase - 45)) + 1e-4 for phase in (0, 90, 180, 270)]
-    assert measure.quadrature_amplitude(errors) == pytest.approx(4e-3, rel=1e-9)
+    assert measure.phase_amplitude(errors) == pytest.approx(4e-3, rel=1e-9)
     assert max(map(abs, errors)) < 3e-3
 
 
@@ -87,7 +87,7 @@ def test_rejection_of_a_known_case():
 
 def test_fit_needs_four_phases():
     with pytest.raises(measure.MeasureError):
-        measure.quadrature_amplitude([1e-3, 0.0, -1e-3])
+        measure.phase_amplitude([1e-3, 0.0, -1e-3])
 
 
 def ripple_case(folder, amplitude=4e-3, gain=10.0, drop=None, phases=(0, 90, 180, 270)):
