@@ -449,8 +449,9 @@ shared column's notes.
        failures. The short column's benches release the reference in the same way. The long-frame
        readout of the short column at 85 C (``make shared-long``, schematic pixels, extracted
        amplifier, run at d886ef6) reads pixel 0's four photodiodes after a frame of 30 us and after
-       one of 1 s: the reference's step moved by at most 0.003 mV at every corner, against the 1.8
-       mV of a reference left to integrate the idle (shared column notes, section Long frame).
+       one of 1 s: the reference's step moved by at most 0.003 mV at every corner, against this
+       finding's estimate of 1.8 mV for a reference left to integrate the idle (shared column
+       notes, section Long frame).
    * - V2
      - After a change of mode the first frame is marked valid with the wrong windows.
      - serious

@@ -663,3 +663,17 @@ With both kept, a whole run of signoff/ductreadout_shared.toml took 3081 CPU sec
 and 11 minutes of wall time, with one other run beside it (fresh clone of 7c5dc92, which added KLU).
 The 15-minute limit of a single run still keeps the 10x and the 1x frame in two runs, each after a
 flush frame.
+
+Times near 1 s in the long-frame deck
+-------------------------------------
+
+The first long-frame deck measured the second frame's reads with ``meas ... at=$&t`` in its control
+section, t being the stretch plus a clamp or sample time. In the 1 s run every column step came out
+flat and OUT sat at VCM: ngspice writes a vector out with six digits, so 1.0000105 s became 1.00001 s
+and every measure fell 0.4 to 2 us before its read, in the idle (``signoff sim review/shared.toml
+long_frame --corner tt --at temp=85``; a two-line deck echoing 1.0000105 printed 1.00001). A .meas
+line in the netlist, which keeps the time as a parameter, ran but left no vector for the control
+section to use. The lines include now carries a marker source that rises 50 ns after each clamp and
+falls at each sample of the second frame, stretched with the controls, and the deck measures ``when
+v(mark)=0.5`` on its rises and falls. The same deck first named its records reference.$index.$k,
+which ngspice read as a variable named index.; the names now use colons.
