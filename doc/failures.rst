@@ -670,7 +670,7 @@ Times near 1 s in the long-frame deck
 The first long-frame deck measured the second frame's reads with ``meas ... at=$&t`` in its control
 section, t being the stretch plus a clamp or sample time. In the 1 s run every column step came out
 flat and OUT sat at VCM: ngspice writes a vector out with six digits, so 1.0000105 s became 1.00001 s
-and every measure fell 0.4 to 2 us before its read, in the idle (``signoff sim review/shared.toml
+and every measure landed up to 5 us off its read, where the controls were still (``signoff sim review/shared.toml
 long_frame --corner tt --at temp=85``; a two-line deck echoing 1.0000105 printed 1.00001). A .meas
 line in the netlist, which keeps the time as a parameter, ran but left no vector for the control
 section to use. The lines include now carries a marker source that rises 50 ns after each clamp and
