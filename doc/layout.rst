@@ -11,7 +11,9 @@ and the wiring between the blocks) is not drawn, and its netlist keeps estimated
 Core
 ----
 
-.. image:: ../layout/core.png
+.. figure:: ../layout/core.png
+
+   Made by layout/core.py (``make layout``).
 
 Floor plan
 ~~~~~~~~~~
@@ -192,7 +194,9 @@ project's own script (layout/rules.py), and finds no violation.
 Shared pixel pair
 -----------------
 
-.. image:: ../layout/shared_pair.png
+.. figure:: ../layout/shared_pair.png
+
+   Made by layout/shared_pair.py (``make sharedpair``).
 
 The shared pair (layout/shared_pair.py, spice/shared_pair.sp, review/shared_pair.toml) is the
 test cell of the shared column: two shared_pixel instances on one col, vrst, vpw and vss. It is
@@ -257,7 +261,9 @@ the device models.
 Amplifier
 ---------
 
-.. image:: ../layout/amplifier.png
+.. figure:: ../layout/amplifier.png
+
+   Made by layout/amplifier.py (``make layout``).
 
 The amplifier (spice/amplifier.sp) is one cell of 143.1 by 179.0 um. The capacitor array sits on
 top, the switches of both sides below it, mirrored about a channel that carries inn and inp
@@ -351,7 +357,9 @@ the followers and do not enter the gain. With the wiring of each side added to i
 Level shifter
 -------------
 
-.. image:: ../layout/level_shifter.png
+.. figure:: ../layout/level_shifter.png
+
+   Made by layout/level_shifter.py (``make layout``).
 
 The level shifter is one cell of 16.88 by 12.74 um (215.05 um2), which the channel holds 24 times.
 Every device is a single finger, so the extracted cell has exactly the 11 devices of its schematic.
@@ -360,7 +368,9 @@ vdda (NW.b1). The 6 um set and reset NMOS stand upright beside the hold NMOS, wh
 port vddd_off, and the output inverters sit at the right. A PMOS shorter than the tallest in its
 well has its source strip run up to the well tie. One substrate tie runs along the whole bottom.
 
-.. image:: ../layout/supply_detector.png
+.. figure:: ../layout/supply_detector.png
+
+   Made by layout/supply_detector.py (``make layout``).
 
 The supply detector is one cell of 22.46 by 6.39 um (143.52 um2) beside the bank. It holds the
 sense NMOS on vddd, its 16 um long PMOS pull-up and the two inverters that drive vddd_off, drawn
