@@ -138,20 +138,20 @@ wherever a row of the 3T channel applies, and the project's own for function, cr
 accuracy and the model. Its shared pixel and column are schematics with wire-load estimates, and the
 amplifier, the level shifters and their detectors are extracted. Its benches solve with KLU in place
 of Sparse 1.3 (same time points, reads within 0.001 mV). From the clean-clone CI run of cdafd4a,
-which ended with SIGNOFF PASS on all six configurations:
+which ended with SIGNOFF PASS on all six configurations (the run of cb59bfc gave the same figures):
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| function_binned_typical, function_binned_1x_typical (readout.reads_ok, readout_1x.reads_ok) | 10 of 10 reads | 10 at 10x, 10 at 1x | | | whole channel with its sequencer, binned | met |
-| power (readout.power_mw) | at most 0.9 mW | 0.706 mW | | | whole channel, binned | met |
-| function_short (short.reads_ok) | 6 of 6 reads | 6 | 6 | 6 | short column, both modes | met |
-| crosstalk (short.crosstalk_fs_pct) | at most 0.1% | 0.0022% | 0.0024% | 0.0018% | short column, full mode | met |
-| binned_accuracy (short.binned_error_fs_pct) | at most 1% | 0.0061% | 0.0095% | 0.0135% | short column | met |
-| dark_drift (dark.drift_mv_s) at 85 C | at most 2 mV/s | 1.938 | 1.976 | 1.920 | shared pixel | met |
-| rejection_full, rejection_binned | at least 34 dB | 64.50, 51.75 dB | 67.28, 52.14 dB | 62.67, 51.29 dB | short column, three ripple phases | met |
-| settling (settle.settle_ns) | at most 2000 ns | 1584 ns | 1529 ns | 1603 ns | short column | met |
-| offset_p0a to offset_p1d (offset.offset_pKX_mv) | sigma at most 4 mV | worst 0.276 mV (pixel 1, a), 30 samples | | | short column | met |
-| model (short.model_error_fs_pct) | at most 2% | 0.0096% | 0.0089% | 0.0118% | model against the short column | met |
+| function_binned_typical, function_binned_1x_typical (readout.reads_ok, readout_1x.reads_ok) | 10 of 10 reads | 10 at 10x, 10 at 1x | | | whole channel with its sequencer, binned: schematic pixels, extracted amplifier, shifters and detectors | met |
+| power (readout.power_mw) | at most 0.9 mW | 0.706 mW | | | whole channel, binned: schematic pixels, extracted amplifier, shifters and detectors | met |
+| function_short (short.reads_ok) | 6 of 6 reads | 6 | 6 | 6 | short column, both modes: schematic pixels, extracted amplifier | met |
+| crosstalk (short.crosstalk_fs_pct) | at most 0.1% | 0.0022% | 0.0024% | 0.0018% | short column, full mode: schematic pixels, extracted amplifier | met |
+| binned_accuracy (short.binned_error_fs_pct) | at most 1% | 0.0061% | 0.0095% | 0.0135% | short column: schematic pixels, extracted amplifier | met |
+| dark_drift (dark.drift_mv_s) at 85 C | at most 2 mV/s | 1.938 | 1.976 | 1.920 | shared pixel, schematic | met |
+| rejection_full, rejection_binned | at least 34 dB | 64.50, 51.75 dB | 67.28, 52.14 dB | 62.67, 51.29 dB | short column, three ripple phases: schematic pixels, extracted amplifier | met |
+| settling (settle.settle_ns) | at most 2000 ns | 1584 ns | 1529 ns | 1603 ns | short column: schematic pixels, extracted amplifier | met |
+| offset_p0a to offset_p1d (offset.offset_pKX_mv) | sigma at most 4 mV | worst 0.276 mV (pixel 1, a), 30 samples | | | short column: schematic pixels, extracted amplifier | met |
+| model (short.model_error_fs_pct) | at most 2% | 0.0096% | 0.0089% | 0.0118% | model against the short column (schematic pixels, extracted amplifier) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | shared sequencer in Icarus | met |
 | flow_violations, flow setup and hold slack | 0, at least 0 ns | 0; setup 76.32 ns (slow), 78.27 ns (fast); hold 0.287 ns (slow), 0.121 ns (fast) | | | OpenROAD flow of the shared sequencer | met |
 
@@ -170,14 +170,16 @@ section Run times of the cheaper benches. The largest were the readout decks' cl
 tolerance and longest step (a readout at tt from about 1300 to 515 CPU seconds) and the
 reference-dark record ending after its read frame's last slot.
 
-The clean-clone CI run of cdafd4a (`.ci/run` in a fresh clone with an empty HOME, ../shared beside
-it) ended with SIGNOFF PASS on all six configurations and took 12646 s of CPU time (211 CPU minutes,
-user 12552 s and system 94 s) and 38 minutes of wall time, within the combined budget of 240 CPU
-minutes, with the slow corner of `make shared-full` beside it for its first 30 minutes. A run of
-signoff/ductreadout_shared.toml alone in a fresh clone of 7c5dc92, whose benches are those of
-cdafd4a, took 3081 s (51 CPU minutes) with one other run beside it, within the shared column's 60,
-and the runs of the shared configuration in the CI run sum to 3038 s of wall time. That leaves
-about 160 CPU minutes of the 211 for the 3T part and the rest of `make test`, within its 180. The shared column's earlier runs took
+The clean-clone CI run of cb59bfc (`.ci/run` in a fresh clone with an empty HOME, ../shared beside
+it, nothing else running) ended with SIGNOFF PASS on all six configurations and took 12494 s of CPU
+time (208 CPU minutes, user 12399 s and system 95 s) and 35 minutes of wall time, within the
+combined budget of 240 CPU minutes, and gave every figure of the run of cdafd4a again (211 CPU
+minutes, 38 minutes, with the slow corner of `make shared-full` beside it for its first 30
+minutes). A run of signoff/ductreadout_shared.toml alone in a fresh clone of 7c5dc92, whose benches
+are those of both, took 3081 s (51 CPU minutes) with one other run beside it, within the shared
+column's 60, and the runs of the shared configuration in the CI run of cb59bfc sum to 2949 s of
+wall time. That leaves about 157 CPU minutes of the 208 for the 3T part and the rest of `make test`,
+within its 180. The shared column's earlier runs took
 about 69 CPU minutes (6bec11b). Its levers, each tried on one bench at one corner first and
 recorded with the ones not kept, are in the design failures, section CPU time of the shared column:
 the ripple runs fit three phases in place of four, and the shared benches solve with KLU, a time
