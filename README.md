@@ -286,7 +286,7 @@ and make and git, and stops if a tool or the kit is missing.
 
 In a fresh clone a new user first runs `python3 -m pip install -r requirements.txt` and then
 `make readout`, which builds the sequencer and the four layouts that it simulates. In a fresh clone
-of 53e2d2e with an empty HOME, with nothing else running, it took 332 s of wall time (337 s of
+of f52ba70 with an empty HOME, with nothing else running, it took 332 s of wall time (337 s of
 CPU) and read all 20 pixels within 0.596% of full scale, within the aim of 12 minutes; a fresh
 clone of cdafd4a gave the same reads in 339 s. The fresh
 clone of 6851c11 had taken 401 s with one other run beside it, and that of ed57640 1323 s.
