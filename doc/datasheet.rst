@@ -164,12 +164,16 @@ Interface levels
    * - OUT
      - 1.5 V after autozero, falls with light. Full scale is 1.0 V at 10x and 0.3 V at 1x.
 
-VDDA and VDDD may come up in either order, and VDDD may fall alone. One supply detector on VDDA
-holds every level shifter at out low and outb high while VDDD is below 0.55 to 0.75 V, so no select,
-reset or amplifier switch is on and no output stage conducts. In that state the detector and the 24
-shifters draw under 0.01 uA from VDDA. In operation the detector's ratioed sense stage adds 0.52 to
-0.72 uA at the corners and 1.14 uA at most at -40 C and 3.6 V (extracted level shifter and
-detector, ``signoff run signoff/level_shifter.toml`` and ``signoff run signoff/supply_detector.toml``).
+VDDA and VDDD may come up in either order, and VDDD may fall alone. Once VDDA is up, one supply
+detector on VDDA holds every level shifter at out low and outb high while VDDD is below 0.55 to
+0.75 V, so no select, reset or amplifier switch is on and no output stage conducts. While VDDA
+itself is still ramping, the detector can't yet hold the lines and they can follow VDDA, so the
+resets and selects can be weakly on for part of the ramp. The reads after start-up are not
+affected. In the held state the detector and the 24 shifters draw under 0.01 uA from VDDA. In
+operation the detector's ratioed sense stage adds 0.52 to 0.72 uA at the corners, and 1.14 uA at
+-40 C, VDDA 3.6 V and VDDD 1.08 V with slow transistors; typical and fast transistors draw more
+there (extracted level shifter and detector, ``signoff run signoff/level_shifter.toml`` and
+``signoff run signoff/supply_detector.toml``).
 
 VPW may come up before or after VDDA. With VPW up first, the pixel junctions of the unpowered
 pixels draw a peak of 32 uA from VPW for about 0.3 us (schematic, design review run startup_vpw).

@@ -350,6 +350,12 @@ every bench change below is compared with.
      - ``signoff run --release`` on every configuration.
      - README, section Release. ``signoff run --release`` in the clean clone of ed57640 ended
        with SIGNOFF PASS on all five configurations. Met.
+   * - D5
+     - While VDDA ramps the detector can't yet hold the lines; resets and selects can follow VDDA,
+       weakly on.
+     - minor
+     - The datasheet states the hold once VDDA is up.
+     - No bench watches the lines during that ramp. Stated, untested.
    * - P1
      - An offset frame started from the reset level drops each pixel's own release step and leaves
        its select step unpaired.

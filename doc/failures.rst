@@ -290,10 +290,11 @@ input high the latch's pull-up holds q with about 29 uA at slow and -40 C.
 The shifter now has a hold NMOS from q to VSS whose gate is the line vddd_off, driven by one
 supply detector for the bank. The detector's sense NMOS (gate on VDDD) fights a 0.3/16 um PMOS
 pull-up, and two inverters on VDDA drive the 24 hold gates and 60 fF of route. With VDDD below
-0.55 to 0.75 V the hold device sinks about 200 uA against the pull-up's 29 uA, so out is low and
-outb high in either supply order and when VDDD falls alone. The bank then draws under 0.01 uA
-from VDDA, and in operation the detector adds 0.52 to 0.72 uA (1.14 uA at -40 C and 3.6 V)
-against the 5 uA allowed (``signoff run signoff/level_shifter.toml``, extracted cells).
+0.55 to 0.75 V the hold device sinks about 200 uA against the pull-up's 29 uA, so once VDDA is up
+out is low and outb high in either supply order and when VDDD falls alone. The bank then draws
+under 0.01 uA from VDDA, and in operation the detector adds 0.52 to 0.72 uA (1.14 uA at -40 C,
+3.6 V and VDDD 1.08 V with slow transistors, more with typical and fast ones there) against the
+5 uA allowed (``signoff run signoff/level_shifter.toml``, extracted cells).
 
 Three slips were met on the way. A PMOS shorter than the tallest in its well had its source strip
 stop below the well tie, and LVS left two PMOS sources off vdda in both cells. The strips now run to

@@ -4,8 +4,9 @@
 * The sense NMOS outruns the pull-up once VDDD passes its threshold, 0.55 to 0.75 V over the
 * corners, and at 1.08 V it sinks 20 times the pull-up current, so sense stays near VSS.
 xnsense sense vddd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-* Its gate on VDDD cuts its current in operation to under half, 1.2 uA at most (-40 C, 3.6 V),
-* and with VDDD gone its 1.6 to 2.2 uA charge sense within 10 ns.
+* Its gate on VDDD cuts its current in operation to 0.52 to 0.72 uA at the corners and 1.14 uA at
+* -40 C, 3.6 V and VDDD 1.08 V with slow transistors (more with typical and fast ones there), and
+* with VDDD gone its 1.6 to 2.2 uA charge sense within 10 ns.
 xpsense sense vddd vdda vdda sg13_hv_pmos w=0.3u l=16u ng=1
 
 * BUFFER

@@ -3,9 +3,11 @@
 ductreadout is a contact-imaging pixel column and readout channel in IHP SG13G2 for a
 chemiluminescence analyzer. Ten 3T pixels and a shielded reference pixel are read by delta-reset
 sampling through a pseudo-differential capacitive amplifier with a gain of 1 or 10. Level shifters
-raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog supply. One supply
-detector holds every shifter's output low while VDDD is off, so the supplies may come up and go
-down in either order.
+raise the 1.2 V controls of a SystemVerilog sequencer to the 3.0 to 3.6 V analog supply. VDDA and
+VDDD may come up in either order, and VDDD may fall alone: once VDDA is up, one supply detector
+holds every shifter's output low while VDDD is off. While VDDA itself is still ramping, the
+detector can't yet hold the lines and they can follow VDDA, so the resets and selects can be
+weakly on for part of the ramp. The reads after start-up are not affected.
 
 The pixel's NMOS reset sits with its gate at VSS whenever the pixel integrates, and the pixel node
 never falls below 1.2 V. The off reset transistor therefore sees a gate-source voltage of -1.2 V or
